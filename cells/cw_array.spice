@@ -48,9 +48,10 @@ Rw_line15 l14 l15 0.25
 Cw_l15 l15 VSS 3f
 * Ramp line: ~220 um of met2 along the array, 0.2 fF/um, plus a via stack each cell.
 Cw_ramp ramp VSS 44f
-* Dummy cells: write switch held off, hold cleared to vclr, comparator unbiased.
+* Dummy cells: write switch held off, hold cleared to vclr, comparator biased as the
+* others (no floating tail); its output is left unloaded.
 XSD0 in holdd0 VSS VDD VDD vclr VDD VSS cw_sample
-XCD0 holdd0 ramp VDD compd0 VDD VSS cw_comp
+XCD0 holdd0 ramp vbp compd0 VDD VSS cw_comp
 XS0 l0 hold0 win0 winb0 clr0 vclr VDD VSS cw_sample
 XC0 hold0 ramp vbp comp0 VDD VSS cw_comp
 XS1 l1 hold1 win1 winb1 clr1 vclr VDD VSS cw_sample
@@ -84,5 +85,5 @@ XC14 hold14 ramp vbp comp14 VDD VSS cw_comp
 XS15 l15 hold15 win15 winb15 clr15 vclr VDD VSS cw_sample
 XC15 hold15 ramp vbp comp15 VDD VSS cw_comp
 XSD1 l15 holdd1 VSS VDD VDD vclr VDD VSS cw_sample
-XCD1 holdd1 ramp VDD compd1 VDD VSS cw_comp
+XCD1 holdd1 ramp vbp compd1 VDD VSS cw_comp
 .ends cw_array
