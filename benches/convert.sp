@@ -12,7 +12,7 @@
 .param t_end={t_rel + 4096n}
 Vdd vdd 0 {vdd}
 Vcm vcm0 0 0.325
-Rcm vcm0 vcm 10
+Rcm vcm0 vcm 0.5
 Vclr vclr0 0 0.325
 Rclr vclr0 vclr 10
 Vg gen 0 0.325

@@ -19,7 +19,7 @@
 * The post script (scripts/noise_post.py) prints total_uv = sqrt of the sum of the squares.
 Vdd vdd 0 {vdd}
 Vcm vcm0 0 0.325
-Rcm vcm0 vcm 10
+Rcm vcm0 vcm 0.5
 Vclr vclr0 0 0.325
 Rclr vclr0 vclr 10
 XB vbp vbn vbpc vdd 0 cw_bias

@@ -17,9 +17,11 @@ XMP in winb hold VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * PMOS 1 um driven by win.
 XDN hold winb hold VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XDP hold win hold VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Clear NMOS: W=1 um clears 100 fF from any level to vclr well inside one stage delay
-* (Ron ~3 kohm, tau ~0.35 ns, >= 3 tau in the >= 0.5 ns clear pulse at vclr's low level).
-XMC vclr clr hold VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Clear NMOS: W=4 um. The clear pulse is one stage delay wide (~0.4 ns at 2.2 GS/s): with
+* W=4 a 0.4 ns pulse leaves the same level from 0.125 and from 0.525 V to within 0.3 mV at
+* ss_hot (W=1 left 100 mV of history, W=2 16 mV; /tmp clear bench, schematic). Its charge
+* injection (~-25 mV) is the same for every start, and the window overwrites it.
+XMC vclr clr hold VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Hold capacitor: 6.92 x 6.92 um MIM, (6.92+0.15)^2 x 2 fF/um^2 = 100 fF at nominal
 * (114.5 fF at cap high). Top plate (c0) on hold, bottom plate on VSS.
 XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

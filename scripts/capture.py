@@ -8,7 +8,8 @@ read the 16 codes.
   capture: 0.175 V, then a 0.3 V step with a 100 ps edge through 50 ohm, placed
            mid-record (between cells 7 and 8 of the last frame, from the zero run).
 The zero run is the pedestal. step_error_pct: the step from cells sampled at least
-1.5 ns either side of the edge (R10), against the step read at IN. ghost_lsb: the held
+1.5 ns either side of the edge (R10), in LSB of the trimmed ramp's measured slope,
+against the step read at IN. ghost_lsb: the held
 samples of the full and zero runs at the start of the conversion, in 10-bit LSB, over
 the cells whose previous sample was taken before t_sw and whose last one at least
 1.5 ns after it. Writes capture.json in the run folder; exits non-zero, printing no
@@ -25,7 +26,6 @@ import cwmeas as m  # noqa: E402
 VLO, VHI = 0.175, 0.475
 ZERO, FULL = 0.125, 0.525
 GUARD_NS = 1.5                 # R10: cells >= 1.5 ns either side of the edge
-LSB8 = m.SPAN_V / 256          # 8-bit LSB, V
 LSB10 = m.SPAN_V / 1024        # 10-bit LSB, V
 VCTRL = 1.0                    # inside the delay line's control window (0.6-1.4 V)
 TPER_NS, THIGH_NS = 12.0, 6.4  # write clock: ~16 and ~8.5 stage delays at tt
@@ -86,7 +86,10 @@ def main():
     for run in (full, cap):
         if max(abs(a - b) for a, b in zip(ts, run["ts"])) > 0.05:
             raise m.MeasureError("sample instants moved between runs")
-    step = m.step_from_codes(cap["codes"], zero["codes"], cap["ts"], t_edge, GUARD_NS, LSB8)
+    # the LSB is the trimmed ramp's own slope, measured on the ramp line by the trim run
+    # (one count after release to the last count)
+    lsb8 = (rend - rstart) / 255
+    step = m.step_from_codes(cap["codes"], zero["codes"], cap["ts"], t_edge, GUARD_NS, lsb8)
     # the applied step is read at IN, so the termination's tolerance is not counted
     applied = cap["vin_end"] - zero["vin_end"]
     err = m.step_error_pct(step, applied)
@@ -95,7 +98,7 @@ def main():
         raise m.MeasureError(f"only {len(cells)} cells qualify for the ghost figure")
     ghost = m.ghost_lsb([full["hold"][k] for k in cells], [zero["hold"][k] for k in cells], LSB10)
     result = {"corner": os.environ.get("SIGNOFF_CORNER"), "trim_code": code,
-              "ramp_start_v": rstart, "ramp_end_v": rend, "t_edge_ns": t_edge,
+              "ramp_start_v": rstart, "ramp_end_v": rend, "lsb_v": lsb8, "t_edge_ns": t_edge,
               "t_sw_ns": T_SW, "ghost_cells": cells, "zero": zero, "full": full,
               "capture": cap, "step_v": step, "applied_v": applied,
               "step_error_pct": err, "ghost_lsb": ghost}

@@ -71,9 +71,10 @@ def head(title, header, netlist):
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
-* board references: VCM and VCLR from low-impedance references (10 ohm)
+* board references: VCM (the termination's return, decoupled on the board: 0.5 ohm) and
+* VCLR (10 ohm)
 Vcm vcm0 0 {VCM}
-Rcm vcm0 vcm 10
+Rcm vcm0 vcm 0.5
 Vclr vclr0 0 {VCM}
 Rclr vclr0 vclr 10
 """
@@ -84,7 +85,7 @@ def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts):
     inputs (their holds parked above the span, so none fires) and the ramp line.
     Prints ramp_start_v (one count after release) and ramp_end_v (last count)."""
     bits = "\n".join(
-        f"Vt{b} ts{b} 0 {{{('vdd' if (code >> b) & 1 else '0')}}}\nRt{b} ts{b} trim{b} 1k"
+        f"Vt{b} lv_t{b} 0 {{{('vdd' if (code >> b) & 1 else '0')}}}\nRt{b} lv_t{b} trim{b} 1k"
         for b in range(6))
     t_end = t_rel_ns + counts * CCLK_NS
     return head(title, header, netlist) + f"""{bits}
@@ -114,13 +115,13 @@ meas tran ramp_end_v find v(ramp_a) at={t_end}n
 
 def _levels(prefix, node, code, nbits):
     return "\n".join(
-        f"V{prefix}{b} {prefix}s{b} 0 {{{('vdd' if (code >> b) & 1 else '0')}}}\n"
-        f"R{prefix}{b} {prefix}s{b} {node}{b} 1k" for b in range(nbits))
+        f"V{prefix}{b} lv_{prefix}{b} 0 {{{('vdd' if (code >> b) & 1 else '0')}}}\n"
+        f"R{prefix}{b} lv_{prefix}{b} {node}{b} 1k" for b in range(nbits))
 
 
 def channel_deck(title, header, netlist, *, vctrl, tper_ns, thigh_ns, t_stop_ns,
                  vin_pwl, code, mode8, t_conv_ns, counts, control="logic", hold_at_ns=None,
-                 tstep_ns=0.5):
+                 tstep_ns=1.0):
     """The whole channel.
 
     vin_pwl: list of (t_ns, V at IN) points; the 50 ohm generator's EMF is
@@ -140,11 +141,13 @@ def channel_deck(title, header, netlist, *, vctrl, tper_ns, thigh_ns, t_stop_ns,
     m8 = "vdd" if mode8 else "0"
     comps = bus("comp")
     if control == "logic":
-        t_rd = t_conv_ns + (counts + 12) * CCLK_NS + 8.0
-        t_end = t_rd + 16 * 10
+        # read: ADDR steps every 8 counts (32 ns); the logic's read pipeline shows the
+        # addressed code 5 counts after ADDR settles, so D is read 27 ns into each step
+        t_rd = t_conv_ns + (counts + 12) * CCLK_NS + 2.0
+        t_end = t_rd + 16 * 32
         addr = "\n".join(
-            f"Va{b} as{b} 0 pulse(0 {{vdd}} {t_rd + 10 * (1 << b)}n 100p 100p "
-            f"{10 * (1 << b) - 0.1}n {20 * (1 << b)}n)\nRa{b} as{b} addr{b} 1k"
+            f"Va{b} as{b} 0 pulse(0 {{vdd}} {t_rd + 32 * (1 << b)}n 100p 100p "
+            f"{32 * (1 << b) - 0.1}n {64 * (1 << b)}n)\nRa{b} as{b} addr{b} 1k"
             for b in range(4))
         din = " ".join(f"di{k}" for k in range(29, -1, -1))
         din_a = " ".join(f"di{k}" for k in range(29, 0, -1))
@@ -173,7 +176,11 @@ actrl [{din}] [{dout}] cw_ctrl_logic
 .model cw_ctrl_logic d_cosim simulation="ivlng" delay=300p sim_args=["{os.path.abspath(VVP)}"]
 aout [{dout}] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 busy qt5 qt4 qt3 qt2 qt1 qt0 qm8 qrr] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
-* the logic's output drivers (~1 kohm, a small standard cell) into the channel's pins
+* the logic's output drivers (~1 kohm, a small standard cell) into the channel's pins. In the
+* operating point the bridges show the logic's outputs low (ramp released) until its reset
+* values arrive 300 ps in, so the ramp capacitor starts from its reset level (.ic) rather
+* than from wherever a released ramp settles in DC.
+.ic v(xch.rampc)=0.1
 Rrr qrr ramp_rst 1k
 Rm8 qm8 mode8_q 1k
 """ + "\n".join(f"Rq{b} qt{b} trim_q{b} 1k" for b in range(6)) + """
@@ -182,7 +189,7 @@ Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u
 + + 16*u(v(d4)-{vdd/2}) + 32*u(v(d5)-{vdd/2}) + 64*u(v(d6)-{vdd/2}) + 128*u(v(d7)-{vdd/2})
 + + 256*u(v(d8)-{vdd/2}) + 512*u(v(d9)-{vdd/2})
 """
-        meas = "\n".join(f"meas tran code{a} find v(dword) at={t_rd + 10 * a + 8}n" for a in range(16))
+        meas = "\n".join(f"meas tran code{a} find v(dword) at={t_rd + 32 * a + 27}n" for a in range(16))
         saves = "dword"
     elif control == "bench":
         t_rel = t_conv_ns

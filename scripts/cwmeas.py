@@ -11,7 +11,10 @@ KT_J_PER_K = 1.380649e-23
 SPAN_V = 0.45            # ramp span, 0.10 to 0.55 V
 RAMP_START_MAX_V = 0.11  # ramp at count 0 (R2)
 RAMP_END_MIN_V = 0.54    # ramp at the last count (R2)
-RAMP_END_TARGET_V = 0.55
+# The trim aims the last count at 0.56 V: the top of the span (0.525 V) trips ~20-30 mV
+# later than its sample (pedestal, buffer lag and comparator delay add up there), so a
+# ramp that ends at 0.55 V sends the top cells to full scale.
+RAMP_END_TARGET_V = 0.56
 
 
 class MeasureError(ValueError):
@@ -141,7 +144,8 @@ def span_margins(trip_low_v, trip_high_v, ramp_start_v, ramp_end_v, span_in_v=0.
     """Span bench. trip_low/high: ramp at each cell's comparator edge with the
     bottom (0.125 V) and the top (0.525 V) of the span written. Returns
     (margin_mv, gain_spread_pct): the least distance of any trip from the ramp's
-    ends (start at count 0, end at the last count), and the spread (max - min) of
+    ends (ramp_start_v at count 0 of the bottom's run, ramp_end_v at the last count
+    of the top's run), and the spread (max - min) of
     the per-cell gains (trip_high - trip_low) / span_in_v, in % of their mean."""
     lo = _finite_list("trips at the bottom", trip_low_v)
     hi = _finite_list("trips at the top", trip_high_v, len(lo))

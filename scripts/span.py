@@ -57,7 +57,9 @@ def main():
     for duty in DUTIES:
         lo, s_a, e_a = trips(header, netlist, workdir, log, code8, duty, BOTTOM)
         hi, s_b, e_b = trips(header, netlist, workdir, log, code8, duty, TOP)
-        margin, spread = m.span_margins(lo, hi, max(s_a, s_b), min(e_a, e_b), TOP - BOTTOM)
+        # each level against its own run's ramp: the bottom against that run's start,
+        # the top against that run's end
+        margin, spread = m.span_margins(lo, hi, s_a, e_b, TOP - BOTTOM)
         log.write(f"duty {duty}: margin {margin:.2f} mV, spread {spread:.3f} %\n")
         margins.append(margin)
         spreads.append(spread)

@@ -30,10 +30,10 @@ def linear_ramp(gain):
 
 
 def test_pick_trim_known_answer():
-    # end(code) = 0.1 + 0.0095 (16 + c): 0.55 at c = 31.37 -> 32 gives 0.556, 31 0.5465
+    # end(code) = 0.1 + 0.0095 (16 + c): the target 0.56 V lies at c = 32.42, so 32 (0.5560)
     code, start, end, tried = m.pick_trim(linear_ramp(0.0095))
-    assert code == 31 or code == 32
-    assert abs(end - 0.55) <= 0.0095 / 2 + 1e-12
+    assert code == 32
+    assert abs(end - m.RAMP_END_TARGET_V) <= 0.0095 / 2 + 1e-12
     assert end >= m.RAMP_END_MIN_V
     assert len(tried) <= 9
 

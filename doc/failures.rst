@@ -1,0 +1,96 @@
+Design failures
+===============
+
+Each design failure met while building cuewave, with its cause and fix. Figures are from
+schematic simulations (``signoff sim``, or plain ngspice decks on the same models) at the
+corner named.
+
+Comparator (cw_comp)
+--------------------
+
+1. **No trip at the bottom of the span at ff_hot; 50 mV late at tt.** The NMOS mirror was
+   long and narrow (W=2, L=4, Vgs ~0.83 V at tt), above the tail node at a 0.125 V sample
+   (0.125 V + |Vgs_p|, ~0.86 V at tt and ~0.53 V at ff_hot), so the hold-side device had no
+   Vds. Fix: mirror W=20 L=1 in weak inversion (Vgs ~0.45 V at tt), and a first stage that
+   follows the OTA's output, whose high level is the tail: a current-source-loaded inverter
+   with the mirror's current density, which trips where the OTA balances. Trip error at
+   ss_cold over 0.10-0.55 V: 1.3 mV at most (benches/trip_sweep.sp).
+2. **OTA gain of 7.** The 0.15 um pair's output resistance set it. Fix: pair L = 0.18 um
+   (gain 16 at tt, 11 at ff_hot), which also raises W*L to 4.9 um^2.
+3. **Dummy comparators with a floating tail.** The end dummies of the array had vbp tied to
+   VDD, leaving their tail nodes floating and slowing every operating point. Fix: the
+   dummies are biased like the other cells; their outputs are unloaded.
+
+Sampling cell (cw_sample)
+-------------------------
+
+4. **Clear too weak for a one-stage clear pulse.** With a W=1 um clear switch a 0.4 ns clear
+   left 100 mV of a cell's history at ss_hot (W=2: 16 mV). Fix: W=4 um (0.3 mV).
+
+Delay line (cw_vcdl, cw_dstage, cw_tap, cw_vsync)
+-------------------------------------------------
+
+5. **V-to-I out of headroom at ss_cold, 1.62 V.** A source follower and resistor into a pfet
+   diode flattened at ~14 uA; the fast end was 698 ps. Fix: VCTRL across the resistor into
+   an nfet diode, a mirrored copy and a wider pfet diode.
+6. **Slow end too fast at ff_hot (1158 ps).** The V-to-I still conducted at 0.6 V. Fix:
+   10 uA subtracted at the V-to-I node, which raises its threshold.
+7. **Soft window opening took 3-8 ns and never reached VDD at ss_cold.** The current limiter
+   on the output side kicked its bias line through 16 gates. Fix: limiter at the supply
+   side, switch at the output, 0.8 pF on the limiter bias lines.
+8. **Soft edges then too fast (0.66-0.94 ns).** Fix: limiters resized; 1.2-2.7 ns.
+9. **Slow end 1091 ps at ff_hot with the real bias.** The beta multiplier runs high there.
+   Fix: floor current reduced to 0.8 of the unit.
+10. **Pulse high time grew by 6 % of a stage a stage at ss_cold.** The clear gate's input
+    loaded a stage's inner node more than its tap. Fix: a smaller clear-gate input (2 %).
+11. **Slow-end measure failed at ss_cold.** The bench's WCLK period was shorter than 16 stage
+    delays and pulses merged. Fix: T = 40 ns there, synchroniser preset by .ic.
+
+Bias, ramp and ramp buffer (cw_bias, cw_ramp, cw_rampbuf)
+--------------------------------------------------------
+
+12. **Bias stuck at ~0.1 uA at ss_cold.** The start-up nfet fed vbp into vbn, and at ss_cold
+    vbp sits below vbn. Fix: the start-up pulls vbp to VSS.
+13. **Start-up load out of the model's range.** An L = 30 um pfet has no model bin (the
+    longest is 20 um). Fix: four L = 20 um devices in series.
+14. **Ramp slope 1.33 x the design value with C_r = 6 pF.** Fix: C_r = 8 pF (code 18 at tt).
+15. **Buffer input stage without headroom at ff_hot.** A plain NMOS-mirror load sits above
+    the pair's source at a 0.1 V input. Fix: a folded-cascode first stage.
+
+Logic (cw_ctrl) and its flow
+----------------------------
+
+16. **Setup failures at the slow corner (ss, 1.60 V, -40 C):** a Gray-to-binary chain and
+    increment built as a ripple (-5.55 ns), a combinational ADDR-to-D mux (-2.5 ns), a
+    parity tree in the Gray next state (-1.2 ns), the start fanning out to 176 flops through
+    a slow cell (-0.24 ns), and smaller paths. Fix: a binary count split in two halves with
+    a registered carry and a registered Gray copy one XOR behind it, a 5-stage read
+    pipeline, registered enables, one flop per phase.
+17. **Asynchronous inputs budgeted against the clock tree.** Their input delay, tied to the
+    tree, added its latency against a 2 ns max delay. Fix: plain -clock for those inputs.
+18. **Simulator traps:** Icarus 13's fork/join_none in an automatic task shared the last
+    call's arguments (per-slot driver processes instead); $isunknown on a concatenation
+    returned 1 (a packed wire is checked); an asynchronous reset driven low at time 0 gave
+    no edge (the bench drives X then 0).
+
+Benches and whole-channel runs
+------------------------------
+
+19. **meas lines read as figures.** ngspice's meas prints 'name = value', which signoff reads
+    as a figure. Fix: meas output redirected or figures computed by vector arithmetic
+    where a stray name would matter.
+20. **Noise bench: 9 minutes and no trip point.** A DC sweep over the whole bench to find the
+    comparator's trip point solved every block at each step. Fix: the OTA is balanced by a
+    DC-only feedback (1 GH) from its output to the buffer's input; 30 s a corner.
+21. **Buffer noise overstated.** The buffer's output noise integrated unfiltered to 10 GHz
+    (357 uV at tt) was added to the comparator's. Fix: buffer and comparator simulated
+    together; the buffer's noise reaches the figure filtered by the comparator.
+22. **Whole-channel runs at 4 s a simulated nanosecond.** The transient's step was capped at
+    50 ps and the count clock's 500 analog edges a microsecond forced more. Fix: the step
+    cap at 1 ns, and CCLK, which only the logic sees, as a digital clock in XSPICE.
+23. **Input level 14 mV off.** A 10 ohm VCM reference resistor in series with the 50 ohm
+    termination moved IN from 0.175 to 0.161 V. Fix: 0.5 ohm (a decoupled board reference).
+24. **Every code 0 in the first capture.** In the operating point the logic's outputs show
+    low, so the ramp was released and its capacitor settled near 1.3 V; the reset could not
+    pull it down before the conversion. Fix: the ramp node starts at its reset level (.ic);
+    the read steps ADDR every 32 ns for the logic's 5-stage read pipeline.

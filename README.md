@@ -1,0 +1,74 @@
+# cuewave
+
+cuewave is an analog IP block on SKY130: a one-channel switched-capacitor waveform
+digitizer for a particle-detector timing readout. A 50 ohm terminated input is written
+into 16 sampling cells (100 fF each) by a 16-stage voltage-controlled delay line at up to
+2 GS/s; each cell is cleared to a quiet reference just before its write window opens, so
+a stored sample never carries the previous frame. On a stop, every cell is converted in
+parallel by its own Wilkinson ADC: a per-cell comparator senses the hold capacitor
+directly against one shared ramp while a 10-bit Gray counter (or 8-bit, with a 4 x
+faster ramp) runs at a 250 MHz count clock, and each cell's code latch takes the count at
+its comparator's first edge. The main concern is low noise on the stored sample.
+
+Everything analog is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1
+and res_generic_po; the conversion logic is synthesisable SystemVerilog.
+
+## Block diagram
+
+```
+ IN o--+------------- input line (16 taps) -------------------+
+       |                     |                                 |
+   cw_term 50 ohm     cw_sample x16: TG write switch + half-size dummies,
+       |                     |        clear switch to VCLR, 100 fF MIM
+ VCM o-+                     | hold<k>
+                      cw_comp x16: 5T OTA (PMOS pair in its own well), balanced
+                             |        first stage, inverters -> comp<k>
+ VCLR o--- clear switches; poly divider x 4/13 -> ramp start (0.1 V)
+ WCLK o--[2-flop sync of RUN on WCLK fall]--[gate]--> cw_vcdl: 16 starved stages
+ RUN  o--^                         VCTRL o--(V-to-I, floor current)--^  -> win/winb/clr<k>
+ cw_bias: beta multiplier + start-up -> vbp, vbn, vbpc
+ cw_ramp: cascoded PMOS legs Iu x (16 + trim<5:0>) (x4 in 8-bit mode) into 8 pF MIM,
+          current dumped during reset -> cw_rampbuf (two-stage Miller follower) -> ramp line
+ CCLK (250 MHz) -> cw_ctrl (rtl/): Gray counter, 16 code latches, sequencing, trim, read
+```
+
+Blocks, one a file: `cells/cw_term.spice`, `cw_sample`, `cw_comp`, `cw_array` (16 cells and
+an end dummy each side), `cw_vcdl` (with `cw_vsync`, `cw_dstage`, `cw_tap`), `cw_bias`,
+`cw_ramp`, `cw_rampbuf`, and `cw_channel` (the whole analog channel); `rtl/cw_ctrl.sv`.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up on a fresh machine
+
+The tools come with the machine: ngspice 45 (with d_cosim), Icarus Verilog, the SKY130 kit
+in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the project's
+sign-off command, which the project needs and does not contain. Python packages:
+`python3 -m pip install numpy scipy pytest matplotlib`.
+
+- The main job, the fast-edge capture at typical, printing the 16 codes and writing a
+  plot of the captured edge to `doc/plots/capture_tt.png`:
+
+      make capture
+
+- The tests, as CI runs them (the measurement code's tests, then `signoff run`, whole, on
+  every configuration in `signoff/`, then the pending list):
+
+      make check
+
+`signoff run` ends with its verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`, with its reason.
+
+## Where things are
+
+| folder | what |
+|---|---|
+| cells/ | the analog blocks, one subcircuit a file, sizes explained beside the devices |
+| benches/ | plain ngspice benches, one a row of the specification |
+| scripts/ | the command benches (capture, span), the noise sum, their measurement code |
+| rtl/, tb/ | the logic, its d_cosim wrapper, its self-checking bench and reset test |
+| flow/ | the OpenROAD-flow-scripts configuration and the script that runs it |
+| signoff/ | the configuration, the locked limits, the pending list |
+| tests/ | tests of the measurement code; tests/faults/ the planted faults |
+| doc/ | design review, design failures, plots |
