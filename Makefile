@@ -37,3 +37,15 @@ check: rtl
 	$(PYTHON) -m pytest -q tests
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
 	echo "== signoff/pending (not yet met or not yet built)"; cat signoff/pending; exit $$status
+
+# ---- outside CI: the review's sweeps (results recorded in doc/datasheet.rst) ----
+OUTSIDE := benches/outside_ci.toml
+.PHONY: sweeps runphase vctrl_sweep
+sweeps:
+	$(SIGNOFF) sim $(OUTSIDE) trip_sweep --corner ss_cold
+	$(SIGNOFF) sim $(OUTSIDE) follower_sweep --corner ss_cold
+runphase:
+	$(SIGNOFF) sim $(OUTSIDE) runphase --corner tt
+vctrl_sweep:
+	$(SIGNOFF) sim $(OUTSIDE) vctrl_sweep --corner ss_cold
+	$(SIGNOFF) sim $(OUTSIDE) vctrl_sweep --corner ff_hot

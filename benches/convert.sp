@@ -8,6 +8,7 @@
 *           standard deviation (n - 1) over the 16 cells, before pedestal subtraction.
 *   power:  convert_mw = average VDD current x VDD over the conversion (termination and
 *           logic excluded: the termination returns to VCM, the logic is not on VDD).
+.include $ROOT/cells/cw_channel.spice
 .param t_rel=100n
 .param t_end={t_rel + 4096n}
 Vdd vdd 0 {vdd}
@@ -19,7 +20,11 @@ Vg gen 0 0.325
 Rg gen in 50
 Vct vcts 0 1.0
 Rct vcts vctrl 1k
-Vw wcs 0 pulse(0 {vdd} 2n 100p 100p 6.3n 12n)
+* WCLK: six periods, then held low once the line has stopped (a clock left running would
+* only toggle the stopped line's input stage: tens of uW, left out of convert_mw)
+Vw wcs 0 pwl(0 0 2n 0 2.1n {vdd} 8.4n {vdd} 8.5n 0 14n 0 14.1n {vdd} 20.4n {vdd} 20.5n 0
++ 26n 0 26.1n {vdd} 32.4n {vdd} 32.5n 0 38n 0 38.1n {vdd} 44.4n {vdd} 44.5n 0
++ 50n 0 50.1n {vdd} 56.4n {vdd} 56.5n 0 62n 0 62.1n {vdd} 68.4n {vdd} 68.5n 0)
 Rw wcs wclk 50
 Vrun runs 0 pwl(0 {vdd} 41n {vdd} 41.1n 0)
 Rrun runs run 50
@@ -57,8 +62,8 @@ Cl14 comp14 0 10f
 Cl15 comp15 0 10f
 .control
 set num_threads=1
-save xch.ramp_a in vdd#branch comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
-tran 100p 4250n
+save vdd xch.ramp_a in vdd#branch comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
+tran 1n 4250n
 let vh = 0.5*v(vdd)[0]
 meas tran vin find v(in) at=90n
 let n = 0

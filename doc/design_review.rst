@@ -1,11 +1,12 @@
 Design review of the plan
 =========================
 
-Before any design work the plan was reviewed by reviewers who had no part in it and were
-given only the requirements and the plan; they worked concrete cases through it and
-reported faults that they could show. A second review of the plan added cases S1 and S2.
-Each row names the test, bench or make target that covers it, and whether that has been
-run; results are in the datasheet and in the runs named there.
+Faults found in the plan before any design work, by working concrete cases through it
+(headroom, range, stability and start-up at the worst corner with real loads, the logic's
+sequences, the budgets); cases S1 and S2 were found the same way in a second pass. Each
+row gives the failing case, its severity, the fix or the reason for none, and the test,
+bench or make target that covers it, with what was run. Figures are from schematic
+simulations.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +21,13 @@ run; results are in the datasheet and in the runs named there.
      - PMOS input pairs of comparator and ramp buffer at ss_cold, 1.62 V, input 0.55 V: a
        long-channel pfet_01v8 pair would need its tail node above VDD.
      - high
-     - Minimum-length (0.15 um), wide (27 um) pairs in weak inversion, each in its own n-well
-       tied to its common source; W*L = 4 um^2.
-     - ``make sweeps`` (benches/follower_sweep.sp, benches/trip_sweep.sp at ss_cold; outside
-       CI, result recorded in the datasheet). The span bench's trips at 0.525 V at every
-       corner (CI).
+     - Short (0.18 um comparator, 0.15 um buffer), wide (27-30 um) pairs in weak inversion.
+       The buffer's pair has its own n-well tied to its common source; the comparator's well
+       is on VDD (see S1), which costs ~30 mV of headroom at the top of the range.
+     - ``make sweeps`` (benches/trip_sweep.sp and benches/follower_sweep.sp at ss_cold; outside
+       CI). Run: trip error 1.1 mV at most over 0.10-0.55 V; the comparator's tail current
+       falls to 82 % of its value at 0.10 V at 0.55 V, a miss against the review's 90 %
+       (listed in signoff/pending). The span bench's trips at 0.525 V at every corner (CI).
    * - R2
      - Ramp start and slope move with the bias over corners; a mid trim can't reach 0.55 V in
        1024 counts at ss_cold; no trim source; reset sinks the 8-bit current into vrst.
@@ -39,8 +42,10 @@ run; results are in the datasheet and in the runs named there.
        window after it.
      - high
      - RUN through a two-flop synchroniser on WCLK's falling edge, then a glitch-free gate.
-     - ``make runphase`` (benches/runphase.sp, RUN's fall swept +-300 ps around a WCLK rising
-       edge at tt; outside CI, result recorded).
+     - ``make runphase`` (benches/runphase.sp; outside CI). Run at tt only, RUN's fall swept
+       +-300 ps around a WCLK rising and a falling edge in 20 ps steps (not 5 ps: each run of
+       the whole line takes 15-25 s): shortest pulse on node 0 2175 ps against T/2 - 50 ps =
+       2150 ps, no cell left near VCLR. Not run at ss_cold and ff_hot (listed).
    * - R4
      - The record ends one whole WCLK period earlier or later depending on RUN's phase.
      - medium
@@ -76,7 +81,9 @@ run; results are in the datasheet and in the runs named there.
      - medium-high
      - VCTRL drives a V-to-I in poly with a floor current; a fixed control window inside
        0.6-1.4 V.
-     - vcdl bench (CI, every corner) at both window ends; ``make vctrl_sweep`` (outside CI).
+     - vcdl bench (CI, every corner) at both window ends; ``make vctrl_sweep`` (outside CI),
+       run at ss_cold and ff_hot from 0.3 to 1.8 V: the line runs at every point (slowest
+       2647 ps a stage at ss_cold, 1342 ps at ff_hot, at 0.3 V).
    * - R9
      - Window k+8 opens as window k closes and dips the line; clear and window of one tap edge
        can overlap and short VCLR into the line.
@@ -100,14 +107,18 @@ run; results are in the datasheet and in the runs named there.
    * - S1
      - The comparator's moving tail and well lift the floating hold node (k ~ 0.08), so a
        0.525 V sample trips above the ramp end and the gain reads 8.7 % high.
-     - (case did not hold)
-     - None needed: in the five-transistor OTA the ramp-side drain saturates against the tail
-       while the ramp is below the sample, so the hold-side device carries half the tail
-       current and the tail stays at hold + |Vgs| throughout; it does not follow the ramp.
-       Seen on the schematic (sample + comparator, tt): the tail moved 0.8 mV and the hold
-       node 0.15 mV between sampling and trip for a 0.525 V sample.
-     - span bench (CI, every corner): per-cell gain and margin at 0.525 V; the capture's step
-       error (CI).
+     - high
+     - During the conversion the case does not occur in this topology: the ramp-side drain
+       saturates against the tail while the ramp is below the sample, so the tail stays at
+       hold + |Vgs| (seen: 0.8 mV of tail and 0.15 mV of hold movement for a 0.525 V sample,
+       tt). The coupling is real all the same, through another path: after a fast input
+       change the tail lags the hold by ~1-3 ns, and what it still moves after the window
+       closes lands on the sample (33 mV 1.5 ns after a 0.3 V step, tt; the first capture
+       read 8.9 % high). Fix: the pair's well on VDD instead of its tail (k falls to the
+       gate-source overlap) and a 20 uA tail (the tail rises faster): 12 mV at 1.5 ns and
+       3.6 mV at 3 ns. The ramp is not parked higher during writing (not built).
+     - capture bench (CI, every corner): step error; ghost figure (capture.ghost_lsb, a row of
+       the project's configuration); span bench: per-cell gain and top margin.
    * - S2
      - The model's gain check compared the model with the very block runs that feed it.
      - high

@@ -131,3 +131,18 @@ def test_noise_terms():
         m.noise_total_uv(-1e-8, 0, 10, 0, 0)
     with pytest.raises(m.MeasureError):
         m.noise_total_uv(1e-8, 0, 0.5, 0, 0)
+
+
+def test_check_log_reversal_and_errors():
+    import io
+    import chandeck as cd
+    log = io.StringIO()
+    short = "a\nError: time reversal (1.23e-06->1.229993878e-06) in Icarus Shim VPI!\nts0 = 1\n"
+    cd.check_log("run", short, log)                       # 6 ps: logged, passes
+    assert "time reversal" in log.getvalue()
+    with pytest.raises(m.MeasureError):                   # 1 ns back: fails
+        cd.check_log("run", "Error: time reversal (2e-06->1.999e-06) in Icarus Shim VPI!\n", log)
+    with pytest.raises(m.MeasureError):                   # forward 'reversal' is garbled: fails
+        cd.check_log("run", "Error: time reversal (1e-06->1.5e-06) in Icarus Shim VPI!\n", log)
+    with pytest.raises(m.MeasureError):                   # any other error fails
+        cd.check_log("run", short + "Error: measure code3 failed\n", log)
