@@ -94,3 +94,23 @@ Benches and whole-channel runs
     low, so the ramp was released and its capacitor settled near 1.3 V; the reset could not
     pull it down before the conversion. Fix: the ramp node starts at its reset level (.ic);
     the read steps ADDR every 32 ns for the logic's 5-stage read pipeline.
+25. **Capture 8.9 % high at tt.** After a fast input change the comparator's tail lagged
+    the hold node by 1-3 ns, and the pair's gate-to-well and gate-to-source capacitance
+    (the well was on the tail) carried the rest of its movement onto the sample after the
+    window closed: 33 mV 1.5 ns after a 0.3 V step. Fix: the pair's well on VDD and a
+    20 uA tail (12 mV at 1.5 ns, 3.6 mV at 3 ns); see the design review, S1. What is left
+    shows in the ghost figure.
+26. **Top of the span at full scale.** With the ramp trimmed to end at 0.55 V, 0.525 V
+    samples tripped at 0.535-0.547 V (pedestal, buffer lag and comparator delay), past the
+    last count in some cells. Fix: the trim aims the last count at 0.56 V, and the capture
+    reads codes in LSB of the trimmed ramp's measured slope.
+27. **Whole-channel conversions at 7 minutes a simulated microsecond.** The bench's write
+    clock kept toggling the stopped line's input stage, 170 edges a microsecond. Fix: the
+    benches stop the write clock once the line has stopped.
+28. **Offset and power measured nothing.** The deck computed VDD/2 from a node it had not
+    saved. Fix: the node is saved.
+29. **Offset row not judged.** The row belongs to cw_array, which was hidden inside the
+    listed cw_channel. Fix: the blocks are listed and cw_channel is included above them.
+30. **d_cosim time reversals.** The Icarus shim reports an error when ngspice rejects a step
+    after the logic advanced. Fix: reversals shorter than 0.1 ns (no clock edge fits) are
+    logged; any longer one fails the run (tests/test_cwmeas.py).

@@ -167,8 +167,8 @@ def channel_deck(title, header, netlist, *, vctrl, tper_ns, thigh_ns, t_stop_ns,
       TRIM = code at its inputs; after the conversion ADDR walks 0..15 and each
       code is printed as code<k>.
     control = "bench": no logic; the ramp is released at t_conv for `counts` counts
-      from a 1 kohm driver; prints trip<k>, the ramp at comp<k>'s first rise, and
-      ramp_start_v / ramp_end_v at one count and at the last count.
+      from a 1 kohm driver; writes the ramp and comp<k> to TITLE_trips.txt (wrdata) and
+      prints ramp_start_v / ramp_end_v at one count and at the last count.
     control = "none": no conversion, the ramp held in reset.
     hold_at_ns: where given, the held samples at that time are printed as hold<k>."""
     vd = vdd()
@@ -238,9 +238,9 @@ Vmode m8s 0 {{{m8}}}
 Rmode m8s mode8_q 1k
 {_levels("q", "trim_q", code, 6)}
 """ + "\n".join(f"Cl{k} comp{k} 0 10f" for k in range(16))
-        meas = "\n".join(
-            f"meas tran trip{k} find v(xch.ramp_a) when v(comp{k})={vd / 2} rise=1 td={t_rel}n"
-            for k in range(16)) + f"""
+        # the ramp and the comparator outputs go to a file; the bench script finds each
+        # comparator's first rise (a meas that finds none would stop the run)
+        meas = f"""wrdata {title.replace(" ", "_")}_trips.txt v(xch.ramp_a) {" ".join(f"v(comp{k})" for k in range(16))}
 meas tran ramp_start_v find v(xch.ramp_a) at={t_rel + CCLK_NS}n
 meas tran ramp_end_v find v(xch.ramp_a) at={t_last}n"""
         saves = "xch.ramp_a " + comps

@@ -185,3 +185,38 @@ def noise_total_uv(hold_v2, comp_onoise_v2, comp_gain, buf_v2, ramp_v2):
     if not (comp_gain > 1):
         raise MeasureError("comparator gain must exceed 1")
     return math.sqrt(hold_v2 + comp_onoise_v2 / comp_gain ** 2 + buf_v2 + ramp_v2) * 1e6
+
+
+def first_rise(t, v, level, t_from):
+    """Time at which v first rises through level at or after t_from (linear
+    interpolation). Returns t_from where v is already above level there, and None
+    where it never rises. t must increase."""
+    t = _finite_list("time", t)
+    v = _finite_list("values", v, len(t))
+    if len(t) < 2 or any(b <= a for a, b in zip(t, t[1:])):
+        raise MeasureError("time must increase over two points at least")
+    if not (t[0] <= t_from <= t[-1]):
+        raise MeasureError(f"{t_from} lies outside the record")
+    i = next(k for k in range(len(t)) if t[k] >= t_from)
+    v0 = v[i] if t[i] == t_from or i == 0 else (
+        v[i - 1] + (v[i] - v[i - 1]) * (t_from - t[i - 1]) / (t[i] - t[i - 1]))
+    if v0 > level:
+        return t_from
+    prev_t, prev_v = t_from, v0
+    for k in range(i, len(t)):
+        if v[k] > level:
+            return prev_t + (level - prev_v) * (t[k] - prev_t) / (v[k] - prev_v)
+        prev_t, prev_v = t[k], v[k]
+    return None
+
+
+def value_at(t, v, when):
+    """v at time when, by linear interpolation."""
+    t = _finite_list("time", t)
+    v = _finite_list("values", v, len(t))
+    if not (t[0] <= when <= t[-1]):
+        raise MeasureError(f"{when} lies outside the record")
+    for k in range(1, len(t)):
+        if t[k] >= when:
+            return v[k - 1] + (v[k] - v[k - 1]) * (when - t[k - 1]) / (t[k] - t[k - 1])
+    return v[-1]

@@ -43,9 +43,28 @@ def trips(header, netlist, workdir, log, code, duty, level):
                            thigh_ns=duty * TPER_NS, t_stop_ns=t_stop,
                            vin_pwl=[(0, level), (t_rel + 2000, level)], code=code, mode8=True,
                            t_conv_ns=t_rel, counts=256, control="bench")
-    names = [f"trip{k}" for k in range(16)] + ["ramp_start_v", "ramp_end_v"]
-    f = cd.run_deck(name, deck, names, workdir, log)
-    return [f[f"trip{k}"] for k in range(16)], f["ramp_start_v"], f["ramp_end_v"]
+    f = cd.run_deck(name, deck, ["ramp_start_v", "ramp_end_v"], workdir, log)
+    path = os.path.join(workdir, f"{name}_trips.txt")
+    if not os.path.isfile(path):
+        raise m.MeasureError(f"{name}: no waveform file")
+    cols = list(zip(*[[float(x) for x in line.split()] for line in open(path) if line.strip()]))
+    if len(cols) != 34:
+        raise m.MeasureError(f"{name}: {len(cols)} columns in the waveform file, 34 expected")
+    t, ramp = cols[0], cols[1]
+    t_last = (t_rel + 256 * cd.CCLK_NS) * 1e-9
+    trips = []
+    for k in range(16):
+        tr = m.first_rise(t, cols[3 + 2 * k], cd.vdd() / 2, t_rel * 1e-9)
+        if tr is None or tr > t_last:
+            # never fired within the conversion: reads full scale; counted as tripping
+            # 1 mV past the ramp's end, so that its margin is negative
+            trips.append(f["ramp_end_v"] + 1e-3)
+            log.write(f"{name}: cell {k} never fired\n")
+        else:
+            # a cell already high at release gets the ramp at release: a margin <= 0
+            trips.append(m.value_at(t, ramp, tr))
+    log.write(f"{name}: trips {[round(v, 5) for v in trips]}\n")
+    return trips, f["ramp_start_v"], f["ramp_end_v"]
 
 
 def main():

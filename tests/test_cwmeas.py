@@ -146,3 +146,23 @@ def test_check_log_reversal_and_errors():
         cd.check_log("run", "Error: time reversal (1e-06->1.5e-06) in Icarus Shim VPI!\n", log)
     with pytest.raises(m.MeasureError):                   # any other error fails
         cd.check_log("run", short + "Error: measure code3 failed\n", log)
+
+
+def test_first_rise_known_already_never_and_garbled():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    v = [0.0, 0.0, 1.0, 2.0, 2.0]
+    assert math.isclose(m.first_rise(t, v, 0.9, 0.5), 1.9)
+    assert math.isclose(m.first_rise(t, v, 1.5, 0.5), 2.5)     # a later level, later time
+    assert m.first_rise(t, v, 0.9, 3.5) == 3.5                 # already high: its start
+    assert m.first_rise(t, [0.0] * 5, 0.9, 0.5) is None        # never rises
+    falling = [2.0, 2.0, 1.0, 0.0, 0.0]
+    assert m.first_rise(t, falling, 0.9, 2.5) is None          # a fall is no rise
+    with pytest.raises(m.MeasureError):
+        m.first_rise(t, v[:3], 0.9, 0.5)
+    with pytest.raises(m.MeasureError):
+        m.first_rise([0, 2, 1, 3, 4], v, 0.9, 0.5)
+    with pytest.raises(m.MeasureError):
+        m.first_rise(t, v, 0.9, 9.0)
+    assert math.isclose(m.value_at(t, v, 2.5), 1.5)
+    with pytest.raises(m.MeasureError):
+        m.value_at(t, v, -1.0)

@@ -38,7 +38,35 @@ an end dummy each side), `cw_vcdl` (with `cw_vsync`, `cw_dstage`, `cw_tap`), `cw
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (every block on transistors, estimated wire
+loads), from `signoff run signoff/cuewave.toml` at the commit that added this table
+(worst corner over tt, ss_cold, ss_hot and ff_hot unless a row names fewer); nothing here
+is from the model or from an extracted layout yet. CI's own run leaves the same table in
+`build/signoff/cuewave/spec/table.md`.
+
+| row | figure | limit | corners | result |
+|---|---|---|---|---|
+| delay line, fast end (vcdl_fast_end) | 356 ps (ss_cold) | <= 500 ps | all | met |
+| delay line, slow end (vcdl_slow_end) | 1271 ps (ff_hot) | >= 1000 ps | all | met |
+| bandwidth, 50 ohm source to hold | 1000 MHz (ss_hot) | >= 600 MHz (stretch 1000) | all | met on the schematic; extracted: pending (array not drawn) |
+| input-referred noise (estimate: .noise + sampled track noise) | 459 uV rms (ff_hot) | <= 600 uV | tt, ss_hot, ff_hot | met |
+| offset sigma over 16 cells, 10 mismatch samples | 6.99 mV (worst sample) | <= 8 mV | tt | met on the schematic; extracted: pending |
+| ramp INL (model) | none | <= 3 LSB (stretch 1) | all | pending: the model is not built |
+| power while converting | 0.80 mW | <= 2 mW | tt | met |
+| capture, typical (8-bit, logic in d_cosim) | 1.13 % | <= 5 % | tt | met |
+| capture, every corner | 4.40 % (ss_cold) | <= 10 % | all | met |
+| ramp buffer phase margin | 81.1 deg (ff_hot) | >= 60 deg | all | met |
+| ramp buffer gain margin | 26.3 dB (ff_hot) | >= 10 dB | all | met |
+| bias start-up | 0.64 us (ss_hot) | <= 10 us | all | met |
+| model gain against transistors | none | <= 1 % | all | pending: the model is not built |
+| logic bench and reset test | 0 failures | 0 | once | met |
+| flow setup slack (slow, fast, 5 % derate) | 0.196 ns | >= 0 | once | met |
+| flow hold slack | 0.101 ns | >= 0 | once | met |
+| flow routing, DRC and antenna violations | 0 | 0 | once | met |
+| ghost (project's row) | 2.91 LSB (ss_hot) | <= 1 LSB (10-bit) | all | unmet, pending |
+| span margin (project's row) | below 0 at ss_hot | >= 5 mV | all | unmet, pending |
+
+What is not met or not built stands in `signoff/pending` with its reason.
 
 ## Set-up on a fresh machine
 
