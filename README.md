@@ -68,6 +68,14 @@ is from the model or from an extracted layout yet. CI's own run leaves the same 
 
 What is not met or not built stands in `signoff/pending` with its reason.
 
+![capture at tt](doc/plots/capture_tt.png)
+
+The captured edge at typical (`doc/plots/capture_tt.png`, drawn by `scripts/plot_capture.py`
+from the capture bench's `capture.json` of the same signoff run; schematic): a 0.3 V step
+with a 100 ps edge through 50 ohm, placed between cells 7 and 8 of the last frame, read as
+8-bit codes less the pedestal run's codes. Cells within 1.5 ns of the edge are left out of
+the step figure (design review R10).
+
 ## Set-up on a fresh machine
 
 The tools come with the machine: ngspice 45 (with d_cosim), Icarus Verilog, the SKY130 kit
