@@ -108,9 +108,7 @@ def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts):
     """The ramp alone: bias, ramp and buffer, loaded by the array's 18 comparator
     inputs (their holds parked above the span, so none fires) and the ramp line.
     Prints ramp_start_v (one count after release) and ramp_end_v (last count)."""
-    bits = "\n".join(
-        f"Vt{b} lv_t{b} 0 {{{('vdd' if (code >> b) & 1 else '0')}}}\nRt{b} lv_t{b} trim{b} 1k"
-        for b in range(6))
+    bits = _levels("t", "trim", code, 6)
     t_end = t_rel_ns + counts * CCLK_NS
     return head(title, header, netlist) + f"""{bits}
 Vm8 m8s 0 {{{'vdd' if mode8 else '0'}}}
