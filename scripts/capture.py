@@ -28,7 +28,8 @@ ZERO, FULL = 0.125, 0.525
 GUARD_NS = 1.5                 # R10: cells >= 1.5 ns either side of the edge
 LSB10 = m.SPAN_V / 1024        # 10-bit LSB, V
 VCTRL = 1.0                    # inside the delay line's control window (0.6-1.4 V)
-TPER_NS, THIGH_NS = 12.0, 6.4  # write clock: ~16 and ~8.5 stage delays at tt
+TPER_NS, THIGH_NS = 12.0, 6.4  # write clock; at VCTRL = 1.0 V a stage takes ~0.42 ns at tt,
+                               # so the 16 samples span ~6.4 ns of each 12 ns period
 FRAMES = 1                     # RUN falls in write-clock pulse FRAMES (counted from 0)
 # The synchroniser passes two more falling edges of WCLK: the last pulse through the
 # line is pulse FRAMES + 1, whose falling edge is at T_LAST_FALL.
