@@ -64,7 +64,7 @@ is from the model or from an extracted layout yet. CI's own run leaves the same 
 | flow hold slack | 0.101 ns | >= 0 | once | met |
 | flow routing, DRC and antenna violations | 0 | 0 | once | met |
 | ghost (project's row) | 2.91 LSB (ss_hot) | <= 1 LSB (10-bit) | all | unmet, pending |
-| span margin (project's row) | below 0 at ss_hot | >= 5 mV | all | unmet, pending |
+| span margin (project's row) | 12.1 mV at tt; -0.05 mV at ss_cold; top cells at full scale at ss_hot | >= 5 mV | all | unmet, pending |
 
 What is not met or not built stands in `signoff/pending` with its reason.
 
