@@ -93,6 +93,11 @@ sign-off command, which the project needs and does not contain. Python packages:
 
       make check
 
+On this machine (8 cores) `.ci/run` took 42 minutes in a clean clone with an empty HOME,
+against an aim of 30: the whole-channel conversions of the capture and span benches at four
+corners and the ten 10-bit mismatch runs of the offset bench dominate. It ends SIGNOFF OPEN:
+everything that fails stands in `signoff/pending`.
+
 `signoff run` ends with its verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, with its reason.
 
