@@ -1,14 +1,18 @@
 # cuewave: build, tests and sign-off.
+#   make setup      the Python packages that the benches, tests and plots import
 #   make rtl        compile the logic for d_cosim (build/rtl/cw_ctrl_cosim.vvp)
 #   make test       the project's tests (what .ci/run calls)
 #   make capture    the main job: the fast-edge capture at typical, codes and a plot
+#   make layout     draw cw_array in Magic (build/layout/) and write its LVS netlist
+#   make layout_plot  a picture of the array (doc/plots/cw_array_layout.png, KLayout)
 #   make signoff    signoff run on every configuration in signoff/
 #   make crossings  the corner crossings outside CI (results recorded in doc/)
+#   make shift      the stored sample's shift by term, one cell at four corners (outside CI)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test capture signoff clean
+.PHONY: all setup rtl test capture signoff clean
 
 all: rtl
 
@@ -18,14 +22,34 @@ build/rtl/cw_ctrl_cosim.vvp: rtl/cw_ctrl.sv rtl/cw_ctrl_cosim.sv
 
 rtl: build/rtl/cw_ctrl_cosim.vvp
 
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-capture: rtl
+capture: setup rtl layout
 	$(SIGNOFF) sim signoff/cuewave.toml capture --corner tt
 	$(PYTHON) scripts/plot_capture.py build/signoff/cuewave.sim.capture/spec/capture/tt/capture.json doc/plots/capture_tt.png
 
-signoff: rtl
+# ---- the drawn array: Magic from the PDK's device generators, the wire-free schematic that
+# LVS compares, and a picture drawn with KLayout's Python module ----
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+.PHONY: layout layout_plot
+layout: build/layout/cw_array.gds build/layout/cw_array_lvs.spice
+layout_plot: doc/plots/cw_array_layout.png
+
+build/layout/cw_array.gds: layout/cw_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cw_array.tcl
+
+build/layout/cw_array_lvs.spice: layout/lvs_netlist.py cells/cw_array.spice cells/cw_sample.spice cells/cw_comp.spice
+	$(PYTHON) layout/lvs_netlist.py $@
+
+doc/plots/cw_array_layout.png: scripts/plot_layout.py build/layout/cw_array.gds
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/cw_array.gds $@
+
+signoff: rtl layout
 	@for c in $(CONFIGS); do echo "== $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 clean:
@@ -33,19 +57,51 @@ clean:
 
 # The README's test command: the tests, then every configuration, then the pending list.
 .PHONY: check
-check: rtl
+check: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
 	echo "== signoff/pending (not yet met or not yet built)"; cat signoff/pending; exit $$status
 
-# ---- outside CI: the review's sweeps (results recorded in doc/datasheet.rst) ----
+# ---- outside CI: the review's sweeps and the corner crossings (results recorded in doc/) ----
+# Each bench and corner runs into its own folder under build/outside_ci, because signoff sim
+# empties its output folder first and two corners of one bench must not share it.
+# OUTSIDE_JOBS runs (two by default) go at once.
 OUTSIDE := benches/outside_ci.toml
-.PHONY: sweeps runphase vctrl_sweep
+CROSSINGS := benches/crossings.toml
+OUTSIDE_DIR := build/outside_ci
+RUNPHASE_CORNERS ?= ss_cold ff_hot tt
+CROSSING_CORNERS ?= ss_cold ff_hot_lv ff_cold_hv sf_cold sf_hot fs_cold fs_hot ff_passive_high ss_passive_low
+CROSSING_BENCHES ?= vcdl bandwidth trip_sweep follower_sweep ramp_top ramp8_top ramp_bottom rampbuf bias
+SWEEP_CORNERS ?= ss_cold
+OUTSIDE_JOBS ?= 2
+
+# $(call outside_runs,CONFIG,FOLDER,"bench corner" pairs,summary command)
+# Every run goes ahead and keeps its log. signoff sim exits non-zero on a missed row as on
+# a failed run, and the target then fails once all runs are done.
+define outside_runs
+	@mkdir -p $(OUTSIDE_DIR)/$(2); \
+	for pair in $(3); do echo $$pair; done | xargs -P $(OUTSIDE_JOBS) -n 2 sh -c '\
+	  $(SIGNOFF) sim $(1) $$0 --corner $$1 --out $(OUTSIDE_DIR)/$(2)/$$0.$$1 \
+	    > $(OUTSIDE_DIR)/$(2)/$$0.$$1.log 2>&1; status=$$?; grep -v "^Not a sign-off" $(OUTSIDE_DIR)/$(2)/$$0.$$1.log; \
+	  [ $$status -eq 0 ] || { echo "MISSED OR FAILED: $$0 at $$1 (exit $$status)"; exit 1; }'; \
+	status=$$?; $(4) \
+	[ $$status -eq 0 ] || { echo "$(2): some runs missed a row or failed, logs in $(OUTSIDE_DIR)/$(2)"; exit 1; }
+endef
+OUTSIDE_TABLES = echo "== $(1)"; cat $(OUTSIDE_DIR)/$(1)/*/spec/table.md | grep -v '^| Row\|^|---' | sort -u;
+
+.PHONY: crossings sweeps runphase vctrl_sweep
+crossings:
+	$(call outside_runs,$(CROSSINGS),crossings,$(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),"$(b) $(c)")),$(call OUTSIDE_TABLES,crossings))
 sweeps:
-	$(SIGNOFF) sim $(OUTSIDE) trip_sweep --corner ss_cold
-	$(SIGNOFF) sim $(OUTSIDE) follower_sweep --corner ss_cold
+	$(call outside_runs,$(OUTSIDE),sweeps,$(foreach c,$(SWEEP_CORNERS),"trip_sweep $(c)" "follower_sweep $(c)"))
 runphase:
-	$(SIGNOFF) sim $(OUTSIDE) runphase --corner tt
+	$(call outside_runs,$(OUTSIDE),runphase,$(foreach c,$(RUNPHASE_CORNERS),"runphase $(c)"))
 vctrl_sweep:
-	$(SIGNOFF) sim $(OUTSIDE) vctrl_sweep --corner ss_cold
-	$(SIGNOFF) sim $(OUTSIDE) vctrl_sweep --corner ff_hot
+	$(call outside_runs,$(OUTSIDE),vctrl_sweep,"vctrl_sweep ss_cold" "vctrl_sweep ff_hot")
+
+# ---- outside CI: the stored sample's shift against its input, by term, at CI's corners ----
+SHIFT := benches/shift.toml
+SHIFT_CORNERS ?= tt ss_cold ss_hot ff_hot
+.PHONY: shift
+shift:
+	$(call outside_runs,$(SHIFT),shift,$(foreach c,$(SHIFT_CORNERS),$(foreach b,pedestal trip_ramp hold,"$(b) $(c)")),$(call OUTSIDE_TABLES,shift))

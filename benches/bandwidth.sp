@@ -5,6 +5,9 @@
 * each node's own low-frequency gain. Input levels 0.125, 0.325 and 0.525 V at IN
 * (generator EMF = 2 x level - VCM); the worst cell at the worst level is the figure.
 Vdd vdd 0 {vdd}
+* busy low: the array tracks in its recording mode
+Vbusy busy_s 0 0
+Rbusy busy_s busy 1k
 Vcm vcm 0 0.325
 Vclr vclr0 0 0.325
 Rclr vclr0 vclr 100
@@ -17,14 +20,12 @@ Vwin von 0 {vdd}
 Rwin von wonx 100
 Vwb voff 0 0
 Rwb voff woffx 100
-* ramp line parked at its reset level through the buffer's output resistance
-Vr rsrc 0 0.1
-Rr rsrc ramp 200
-* comparator tail bias: the bias unit (W=4 L=2 diode) at 5 uA from a 300 kohm resistor
-Rb vdd2 vbp 260k
-Vdd2 vdd2 0 {vdd}
-XPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XA IN vclr ramp vbp
+* ramp line parked at VDD through the buffer's park switch (recording mode)
+Vr rsrc 0 {vdd}
+Rr rsrc ramp 1k
+* comparator tail bias from the bias reference
+XB vbp vbn vbpc vdd 0 cw_bias
+XA IN vclr ramp vbp busy
 + wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx
 + woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx
 + woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx

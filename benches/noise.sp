@@ -1,4 +1,7 @@
 * noise: input-referred noise of a held sample through ramp buffer and comparator (an estimate)
+* the cells alone, from their files (inside cw_array they are drawn and extracted)
+.include $ROOT/cells/cw_sample.spice
+.include $ROOT/cells/cw_comp.spice
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * noise of this clocked circuit is estimated from four small-signal .noise runs, each on
 * the real circuit at the operating point that matters:
@@ -18,6 +21,9 @@
 *             script turns them into the ramp's noise over a 10-bit conversion, S_i t / (2 C^2).
 * The post script (scripts/noise_post.py) prints total_uv = sqrt of the sum of the squares.
 Vdd vdd 0 {vdd}
+* busy: the logic's BUSY level (high = converting) from a 1 kohm driver
+Vbusy cbusy_s 0 {vdd}
+Rbusy cbusy_s cbusy 1k
 Vcm vcm0 0 0.325
 Rcm vcm0 vcm 0.5
 Vclr vclr0 0 0.325
@@ -32,9 +38,11 @@ Vwin von 0 {vdd}
 Rwin von wonx 100
 Vwb voff 0 0
 Rwb voff woffx 100
-Vr1 rs1 0 0.1
-Rr1 rs1 ramp1 200
-XA in vclr ramp1 vbp
+* recording mode while the cells track: busy low, ramp line parked at VDD
+Vrb rbusy 0 0
+Vr1 rs1 0 {vdd}
+Rr1 rs1 ramp1 1k
+XA in vclr ramp1 vbp rbusy
 + wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx wonx
 + woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx
 + woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx woffx
@@ -56,29 +64,29 @@ Vrp rp2s 0 dc 0 ac 1
 Rrp rp2s rp2r 20
 Crp rp2r bufin 1
 Lfb xc2.d2 bufin 1e9
-XF bufin ramp3 vbp vdd 0 cw_rampbuf
+XF bufin ramp3 vbp cbusy vdd 0 cw_rampbuf
 Rw_ramp3 ramp3 ramp3a 20
 Cw_ramp3 ramp3a 0 60f
-XC2 hold2 ramp3a vbp out2 vdd 0 cw_comp
+XC2 hold2 ramp3a vbp cbusy out2 vdd 0 cw_comp
 Vpk pk0 0 0.6
 Rpk pk0 pk 1k
-XL0 pk ramp3a vbp l0 vdd 0 cw_comp
-XL1 pk ramp3a vbp l1 vdd 0 cw_comp
-XL2 pk ramp3a vbp l2 vdd 0 cw_comp
-XL3 pk ramp3a vbp l3 vdd 0 cw_comp
-XL4 pk ramp3a vbp l4 vdd 0 cw_comp
-XL5 pk ramp3a vbp l5 vdd 0 cw_comp
-XL6 pk ramp3a vbp l6 vdd 0 cw_comp
-XL7 pk ramp3a vbp l7 vdd 0 cw_comp
-XL8 pk ramp3a vbp l8 vdd 0 cw_comp
-XL9 pk ramp3a vbp l9 vdd 0 cw_comp
-XL10 pk ramp3a vbp l10 vdd 0 cw_comp
-XL11 pk ramp3a vbp l11 vdd 0 cw_comp
-XL12 pk ramp3a vbp l12 vdd 0 cw_comp
-XL13 pk ramp3a vbp l13 vdd 0 cw_comp
-XL14 pk ramp3a vbp l14 vdd 0 cw_comp
-XL15 pk ramp3a vbp l15 vdd 0 cw_comp
-XL16 pk ramp3a vbp l16 vdd 0 cw_comp
+XL0 pk ramp3a vbp cbusy l0 vdd 0 cw_comp
+XL1 pk ramp3a vbp cbusy l1 vdd 0 cw_comp
+XL2 pk ramp3a vbp cbusy l2 vdd 0 cw_comp
+XL3 pk ramp3a vbp cbusy l3 vdd 0 cw_comp
+XL4 pk ramp3a vbp cbusy l4 vdd 0 cw_comp
+XL5 pk ramp3a vbp cbusy l5 vdd 0 cw_comp
+XL6 pk ramp3a vbp cbusy l6 vdd 0 cw_comp
+XL7 pk ramp3a vbp cbusy l7 vdd 0 cw_comp
+XL8 pk ramp3a vbp cbusy l8 vdd 0 cw_comp
+XL9 pk ramp3a vbp cbusy l9 vdd 0 cw_comp
+XL10 pk ramp3a vbp cbusy l10 vdd 0 cw_comp
+XL11 pk ramp3a vbp cbusy l11 vdd 0 cw_comp
+XL12 pk ramp3a vbp cbusy l12 vdd 0 cw_comp
+XL13 pk ramp3a vbp cbusy l13 vdd 0 cw_comp
+XL14 pk ramp3a vbp cbusy l14 vdd 0 cw_comp
+XL15 pk ramp3a vbp cbusy l15 vdd 0 cw_comp
+XL16 pk ramp3a vbp cbusy l16 vdd 0 cw_comp
 
 * ---- 4: ramp legs running (10-bit mode, trim 32), the ramp node held at mid-ramp by a
 * sensing source; Hs turns its current into a voltage (a noiseless bench probe).

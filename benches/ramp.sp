@@ -19,6 +19,9 @@
 .param b4={floor(trim/16)-2*floor(trim/32)} b5={floor(trim/32)-2*floor(trim/64)}
 
 Vdd vdd 0 {vdd}
+* busy: the logic's BUSY level (high = converting) from a 1 kohm driver
+Vbusy busy_s 0 {vdd}
+Rbusy busy_s busy 1k
 Vddc vddc 0 {vdd}
 Xb vbp vbn vbpc vdd 0 cw_bias
 Vclr vclrs 0 0.325
@@ -40,28 +43,28 @@ Rt4 t4s t4 1k
 Vt5 t5s 0 {b5*vdd}
 Rt5 t5s t5 1k
 Xr vbp vbpc vclr rst m8 t0 t1 t2 t3 t4 t5 rampc vdd 0 cw_ramp
-Xbuf rampc out vbp vdd 0 cw_rampbuf
+Xbuf rampc out vbp busy vdd 0 cw_rampbuf
 * ramp line: pi model of ~200 um of metal (50 ohm, 40 fF), 16 comparators at the far end
 Cl1 out 0 20f
 Rl out line 50
 Cl2 line 0 20f
 Vh hold 0 0.325
-Xc0 hold line vbp c0 vddc 0 cw_comp
-Xc1 hold line vbp c1 vddc 0 cw_comp
-Xc2 hold line vbp c2 vddc 0 cw_comp
-Xc3 hold line vbp c3 vddc 0 cw_comp
-Xc4 hold line vbp c4 vddc 0 cw_comp
-Xc5 hold line vbp c5 vddc 0 cw_comp
-Xc6 hold line vbp c6 vddc 0 cw_comp
-Xc7 hold line vbp c7 vddc 0 cw_comp
-Xc8 hold line vbp c8 vddc 0 cw_comp
-Xc9 hold line vbp c9 vddc 0 cw_comp
-Xc10 hold line vbp c10 vddc 0 cw_comp
-Xc11 hold line vbp c11 vddc 0 cw_comp
-Xc12 hold line vbp c12 vddc 0 cw_comp
-Xc13 hold line vbp c13 vddc 0 cw_comp
-Xc14 hold line vbp c14 vddc 0 cw_comp
-Xc15 hold line vbp c15 vddc 0 cw_comp
+Xc0 hold line vbp busy c0 vddc 0 cw_comp
+Xc1 hold line vbp busy c1 vddc 0 cw_comp
+Xc2 hold line vbp busy c2 vddc 0 cw_comp
+Xc3 hold line vbp busy c3 vddc 0 cw_comp
+Xc4 hold line vbp busy c4 vddc 0 cw_comp
+Xc5 hold line vbp busy c5 vddc 0 cw_comp
+Xc6 hold line vbp busy c6 vddc 0 cw_comp
+Xc7 hold line vbp busy c7 vddc 0 cw_comp
+Xc8 hold line vbp busy c8 vddc 0 cw_comp
+Xc9 hold line vbp busy c9 vddc 0 cw_comp
+Xc10 hold line vbp busy c10 vddc 0 cw_comp
+Xc11 hold line vbp busy c11 vddc 0 cw_comp
+Xc12 hold line vbp busy c12 vddc 0 cw_comp
+Xc13 hold line vbp busy c13 vddc 0 cw_comp
+Xc14 hold line vbp busy c14 vddc 0 cw_comp
+Xc15 hold line vbp busy c15 vddc 0 cw_comp
 
 .control
 set num_threads=1

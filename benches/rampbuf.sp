@@ -1,4 +1,6 @@
 * cw_rampbuf loop gain with its real load, at ramp levels 0.10 and 0.55 V
+* the comparator alone, from its file (inside cw_array it is drawn and extracted)
+.include $ROOT/cells/cw_comp.spice
 * The follower's feedback (out to the pair's minus gate) is inside the cell, so the loop gain is
 * taken from the closed loop: with unity feedback, out = T/(1+T) (in), hence
 * T = H/(1-H), H = v(out)/v(in), exact for a unity-gain follower driven by an ideal source.
@@ -8,30 +10,33 @@
 
 .param vin=0.1
 Vdd vdd 0 {vdd}
+* busy: the logic's BUSY level (high = converting) from a 1 kohm driver
+Vbusy busy_s 0 {vdd}
+Rbusy busy_s busy 1k
 Xb vbp vbn vbpc vdd 0 cw_bias
 Vin in 0 dc {vin} ac 1
-Xbuf in out vbp vdd 0 cw_rampbuf
+Xbuf in out vbp busy vdd 0 cw_rampbuf
 * ramp line: pi model of ~200 um of metal
 Cl1 out 0 20f
 Rl out line 50
 Cl2 line 0 20f
 Vh hold 0 0.325
-Xc0 hold line vbp c0 vdd 0 cw_comp
-Xc1 hold line vbp c1 vdd 0 cw_comp
-Xc2 hold line vbp c2 vdd 0 cw_comp
-Xc3 hold line vbp c3 vdd 0 cw_comp
-Xc4 hold line vbp c4 vdd 0 cw_comp
-Xc5 hold line vbp c5 vdd 0 cw_comp
-Xc6 hold line vbp c6 vdd 0 cw_comp
-Xc7 hold line vbp c7 vdd 0 cw_comp
-Xc8 hold line vbp c8 vdd 0 cw_comp
-Xc9 hold line vbp c9 vdd 0 cw_comp
-Xc10 hold line vbp c10 vdd 0 cw_comp
-Xc11 hold line vbp c11 vdd 0 cw_comp
-Xc12 hold line vbp c12 vdd 0 cw_comp
-Xc13 hold line vbp c13 vdd 0 cw_comp
-Xc14 hold line vbp c14 vdd 0 cw_comp
-Xc15 hold line vbp c15 vdd 0 cw_comp
+Xc0 hold line vbp busy c0 vdd 0 cw_comp
+Xc1 hold line vbp busy c1 vdd 0 cw_comp
+Xc2 hold line vbp busy c2 vdd 0 cw_comp
+Xc3 hold line vbp busy c3 vdd 0 cw_comp
+Xc4 hold line vbp busy c4 vdd 0 cw_comp
+Xc5 hold line vbp busy c5 vdd 0 cw_comp
+Xc6 hold line vbp busy c6 vdd 0 cw_comp
+Xc7 hold line vbp busy c7 vdd 0 cw_comp
+Xc8 hold line vbp busy c8 vdd 0 cw_comp
+Xc9 hold line vbp busy c9 vdd 0 cw_comp
+Xc10 hold line vbp busy c10 vdd 0 cw_comp
+Xc11 hold line vbp busy c11 vdd 0 cw_comp
+Xc12 hold line vbp busy c12 vdd 0 cw_comp
+Xc13 hold line vbp busy c13 vdd 0 cw_comp
+Xc14 hold line vbp busy c14 vdd 0 cw_comp
+Xc15 hold line vbp busy c15 vdd 0 cw_comp
 
 .control
 set num_threads=1

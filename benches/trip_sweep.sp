@@ -5,6 +5,9 @@
 * at ss_cold (1.62 V, -40 C): make sweeps. Prints trip_err_max_mv and tail_min_pct (the least
 * tail current as a share of its value at 0.10 V).
 Vdd vdd 0 {vdd}
+* busy: the logic's BUSY level (high = converting) from a 1 kohm driver
+Vbusy busy_s 0 {vdd}
+Rbusy busy_s busy 1k
 XB vbp vbn vbpc vdd 0 cw_bias
 Vh hs 0 0.1
 Rh hs hold 1k
@@ -12,7 +15,7 @@ Vr rs 0 0.1
 Rr rs ramp 20
 Vdc vdd vddc 0
 Vhalf vhalf 0 {vdd/2}
-XC hold ramp vbp out vddc 0 cw_comp
+XC hold ramp vbp busy out vddc 0 cw_comp
 Cl out 0 10f
 .control
 set num_threads=1

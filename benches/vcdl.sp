@@ -1,4 +1,6 @@
 cuewave vcdl: stage delay of the delay line at both ends of the VCTRL window, loaded by the array's switches
+* the sampling cell alone, from its file (inside cw_array it is drawn and extracted)
+.include $ROOT/cells/cw_sample.spice
 * cw_vcdl drives 16 cw_sample cells (the real write, dummy and clear switches); in from 0.325 V
 * through 25 ohm (the terminated input line), vclr 0.325 V through 100 ohm. WCLK through 50 ohm
 * with 100 ps edges, RUN high; the synchroniser starts in its run state (.ic), so the first WCLK

@@ -1,7 +1,7 @@
-* cw_comp: per-cell Wilkinson comparator of cuewave: five-transistor OTA with a PMOS
-* input pair, sensing the hold capacitor (inp) directly against the ramp (inm), then a
-* current-source-loaded inverter and two inverters. out rises when the ramp passes above
-* the held sample.
+* cw_comp: per-cell Wilkinson comparator of cuewave: five-transistor OTA with a PMOS input pair
+* sensing the hold capacitor (inp) directly against the ramp (inm), then a current-source-loaded
+* inverter and two inverters; out rises when the ramp passes above the held sample. While busy
+* is low (the line records) it is a source follower instead, see the end of the file.
 * The pair is short and wide so that it stays in weak inversion and works up to a 0.55 V
 * input at ss, 1.62 V, -40 C (the long-channel pfet_01v8 threshold would need ~1.7 V
 * there). Its n-well is on VDD, not on the common source: a well on the tail coupled the
@@ -9,11 +9,10 @@
 * moved the floating sample after the window closed (33 mV for a 0.3 V step 1.5 ns before
 * the close, tt). With the well on VDD the body effect costs ~30 mV of headroom at the top
 * of the span, where the source sits within ~0.2 V of VDD.
-.subckt cw_comp inp inm vbp out VDD VSS
-* Tail: 4 x the vbp unit (W=4 L=2, 5 uA) -> ~20 uA at tt; L=2 for output resistance. 20 uA
-* rather than 10 lets the tail follow a full-span input step within ~3 ns (it is charged by
-* this current alone when the input rises): 3.6 mV left on the sample 3 ns after a 0.3 V step
-* against 10 mV at 10 uA (tt, sample + comparator bench).
+.subckt cw_comp inp inm vbp busy out VDD VSS
+* Tail: 4 x the vbp unit (W=4 L=2, 5 uA) -> ~20 uA at tt; L=2 for output resistance. The
+* recording mode's boost does the tracking, so the tail sets only the speed and noise of the
+* conversion.
 XMT tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Input pair: W=27 L=0.18 each (W*L = 4.9 um^2 for offset), weak inversion at 10 uA each;
 * L=0.18 rather than 0.15 doubles the OTA gain (7 -> 16 at tt: the 0.15 um pair's output
@@ -39,6 +38,30 @@ XI2P o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XI2N o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XI3P out o2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI3N out o2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- Follower mode while the line records (busy low)
+* The ramp line is parked at VDD (cw_rampbuf), so M2 is off and M1 carries the whole tail: the
+* tail then follows the hold as a source follower, with no mirror in its path. Two changes make
+* it follow a 0.6 mV/ps input and settle within 0.2 ns of the close: a boost source on the tail
+* and a clamp that holds the mirror's diode (d1) at VSS, where its slow pole can't move the
+* hold through M1's drain overlap (hold bench: 22 LSB of drift without them, < 1 LSB with them).
+* busy high (converting): boost off, clamp off, the comparator as above.
+* Inverters: busy -> pk (high while parked) -> bz (low while parked); minimum size.
+XPA pk busy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNA pk busy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPB bz pk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNB bz pk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Boost: W=12 L=0.5 on vbp (~12 x the vbp unit's W/L, ~60 uA at tt). L=0.5 keeps its drain
+* junction on the tail small (an L=2 boost of the same current left 1.7 LSB at tt); W=12 rather
+* than 24 halves the sample's shift when the array leaves recording mode (-27 mV at ff_hot with
+* W=24). Its gate stays on vbp and a W=16 pfet switches its source (bz low = on): switching the
+* gate instead dumped ~3 pC into vbp from the 18 cells each time busy fell.
+XMB tail vbp bs VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSB bs bz VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* vbp decoupling: a 200 fF gate capacitor (pfet W=6 L=4 to VDD) in every cell, so the tail's swing,
+* which reaches vbp through the boost's overlap, moves vbp little (18 cells: 3.6 pF).
+XDG VDD vbp VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* d1 clamp: W=2 nfet (pk high = on); it sinks M1's whole current while parked.
+XCL d1 pk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Estimated wires: tail and drains inside the cell ~10 um each; output to the logic
 * edge ~100 um of met2 at 0.2 fF/um.
 Cw_tail tail VSS 2f

@@ -9,7 +9,7 @@
 * Miller Cc with a poly nulling resistor from out to the stage-1 output.
 * Currents at tt (vbp unit = 5 uA): tail 5 uA, folds 2 x 5 uA, stage 2 20 uA, bias 3 x 5 uA.
 *
-.subckt cw_rampbuf in out vbp VDD VSS
+.subckt cw_rampbuf in out vbp busy VDD VSS
 * ---- local bias from vbp: three copies of the vbp unit (W=4 L=2)
 XMB1 nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 ncy vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -45,4 +45,13 @@ XNO out nb VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=
 * ---- Miller compensation: Cc ~1 pF MIM (22 x 22 um), Rz ~4.9 kohm poly (w=1 l=100)
 XCC o2 cz sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRZ cz out sky130_fd_pr__res_generic_po w=1 l=100
+* ---- Park: while busy is low (the line records, or idle) the ramp line is pulled to VDD, so
+* every comparator's ramp-side device is off and its tail follows its hold (see cw_comp). The
+* W=2 pfet holds the line within ~30 mV of VDD against stage 2's 20 uA sink; once busy rises
+* the sink slews the line (~1 pF) down to the reset level in ~0.1 us.
+XPK1 pkr busy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNK1 pkr busy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK2 bzr pkr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNK2 bzr pkr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK3 out bzr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cw_rampbuf

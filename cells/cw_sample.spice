@@ -1,5 +1,5 @@
 * cw_sample: one sampling cell of cuewave: CMOS transmission-gate write switch with
-* half-size dummies, clear switch to vclr, 100 fF MIM hold capacitor.
+* dummies, clear switch to vclr, 100 fF MIM hold capacitor.
 *   in    input line tap           hold  stored sample (top plate of the MIM)
 *   win   window, high = track     winb  its complement
 *   clr   clear pulse, high = hold is tied to vclr (clear-before-write)
@@ -13,9 +13,11 @@ XMN in win hold VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 * Write PMOS: W=2 um, enough to balance the gate feedthrough of the NMOS edge, small so
 * the hold node stays light.
 XMP in winb hold VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Half-size dummies on the hold side: NMOS 2.5 um driven by winb (rises as win falls),
-* PMOS 1 um driven by win.
-XDN hold winb hold VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* Dummies on the hold side: NMOS driven by winb (rises as win falls), PMOS 1 um (half size)
+* driven by win. The NMOS dummy is 3.4 um, not the half-size 2.5: its extra ~10 mV takes back
+* most of the shift that every sample gets when the array leaves recording mode (cw_comp),
+* which centres the span's samples in the ramp (pedestal bench, four corners: -9.4 to +2.2 mV).
+XDN hold winb hold VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.99 as=0.99 pd=7.4 ps=7.4
 XDP hold win hold VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Clear NMOS: W=4 um. The clear pulse is one stage delay wide (~0.4 ns at 2.2 GS/s): with
 * W=4 a 0.4 ns pulse leaves the same level from 0.125 and from 0.525 V to within 0.3 mV at

@@ -27,7 +27,8 @@ simulations.
      - ``make sweeps`` (benches/trip_sweep.sp and benches/follower_sweep.sp at ss_cold; outside
        CI). Run: trip error 1.1 mV at most over 0.10-0.55 V; the comparator's tail current
        falls to 82 % of its value at 0.10 V at 0.55 V, a miss against the review's 90 %
-       (listed in signoff/pending). The span bench's trips at 0.525 V at every corner (CI).
+       (listed in signoff/pending); 70.0 % at sf 1.62 V -40 C and 68.7 % at ss 1.62 V -40 C with
+       low passives (``make crossings``). The span bench's trips at 0.525 V at every corner (CI).
    * - R2
      - Ramp start and slope move with the bias over corners; a mid trim can't reach 0.55 V in
        1024 counts at ss_cold; no trim source; reset sinks the 8-bit current into vrst.
@@ -42,10 +43,11 @@ simulations.
        window after it.
      - high
      - RUN through a two-flop synchroniser on WCLK's falling edge, then a glitch-free gate.
-     - ``make runphase`` (benches/runphase.sp; outside CI). Run at tt only, RUN's fall swept
-       +-300 ps around a WCLK rising and a falling edge in 20 ps steps (not 5 ps: each run of
-       the whole line takes 15-25 s): shortest pulse on node 0 2175 ps against T/2 - 50 ps =
-       2150 ps, no cell left near VCLR. Not run at ss_cold and ff_hot (listed).
+     - ``make runphase`` (benches/runphase.sp; outside CI, results in doc/crossings.rst). RUN's
+       fall swept +-300 ps around a WCLK rising and a falling edge in 20 ps steps (not 5 ps:
+       each run of the whole line takes ~37 s): shortest pulse on node 0 2175 (tt), 2225
+       (ss_cold) and 2175 ps (ff_hot) against T/2 - 50 ps = 2150 ps, no cell left near VCLR,
+       one or two WCLK pulses after RUN falls.
    * - R4
      - The record ends one whole WCLK period earlier or later depending on RUN's phase.
      - medium
@@ -126,3 +128,164 @@ simulations.
        read as codes at the same corner and trim, not used to set the model's parameters.
      - The model bench (not built yet; listed in signoff/pending with this rule in its
        description).
+
+Review of the first cut
+=======================
+
+The whole channel at typical, schematic, read as netlists, benches, measurement code, the pending
+list, CI's script and its clean-clone run, and waveforms of the hold nodes, windows and
+comparator tails. Figures in the failing cases are from the first cut's own sign-off run,
+except C8's, which came from a sine written into the whole channel at tt outside its benches.
+The figures that answer each case are in the README's results table, from the sign-off run
+named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - Every whole-channel bench clocked the line at T = 12 ns, 6.4 ns high, VCTRL = 1.0 V
+       (~0.42 ns a stage, 28 stage delays a period), not as the product records at 2 GS/s.
+     - high
+     - One helper of the command benches finds VCTRL for 500 ps a stage at the bench's corner
+       (a short search on the delay line alone) and runs WCLK at 16 measured stage delays,
+       high for about 8.5 of them, as a continuous record.
+     - capture, span, offset and power benches (CI, their corners) print the stage delay and
+       the period they ran at.
+   * - C2
+     - The trim aimed the ramp's last count at 0.56 V, past the 0.55 V end of the ramp.
+     - high
+     - The trim search takes the largest code whose last count is at or below 0.55 V, and fails
+       where that is below 0.54 V.
+     - tests/test_cwmeas.py (the pick, both ways); span bench (CI, every corner) prints the
+       codes and the ramp's ends.
+   * - C3
+     - The span's ends left the ramp at the slow corners: 0.125 V cells read 0 at ss_cold,
+       0.525 V cells never fired at ss_hot.
+     - high
+     - The shift was taken apart by term with one-cell benches: the write switch's charge and
+       the comparator's coupling (pedestal bench), the comparator's delay and offset
+       (trip_ramp bench). The spread about VCLR came from the tail's lag (C5) and goes with
+       it; the NMOS dummy switch (3.2 um) takes back the shift of the mode change below.
+     - ``make shift`` (outside CI, four corners); span bench (CI): margin_mv >= 5 mV at every
+       corner (a row of the project's configuration).
+   * - C4
+     - The span bench ran without mismatch, though 2-3 sigma of offset is most of the margin
+       at each end.
+     - high
+     - The offset bench's ten fixed-seed samples also convert 0.125 and 0.525 V.
+     - offset bench (CI, tt, 10 samples): span_margin_mismatch, every cell of every sample
+       inside the ramp (a row of the project's configuration).
+   * - C5
+     - Clear-before-write clears the hold node but not the comparator's tail, which keeps the
+       previous frame's level and lags a new sample by 1-3 ns: ghost 1.7-2.9 LSB.
+     - high
+     - Recording mode (case P1 below): while the line records, the ramp line is parked at
+       VDD, the comparator is a boosted source follower with its mirror clamped, and its tail
+       settles within ~0.2 ns. Three attempts inside the five-transistor comparator failed
+       first (doc/failures.rst).
+     - capture bench (CI, every corner): ghost_lsb <= 1 (a row of the project's
+       configuration).
+   * - C6
+     - CI took 42 minutes against an aim of 30 before the layout's checks and extracted runs.
+     - medium
+     - Searches predict their answer and confirm it with one run; shorter records at the
+       product's clock; each bench's minutes measured.
+     - README: each bench's minutes in CI and the total, from a clean clone.
+   * - C7
+     - Figures in comments and in the pending list cited runs outside the project;
+       benches/cosim_demo.sp was used by nothing.
+     - low
+     - Such figures name a bench or make target of the project, or go; cosim_demo.sp is gone.
+     - Reading of the changed files.
+   * - C8
+     - A sample taken while the input moves fast keeps moving after its window closes (-7 to
+       +11 mV for a 0.15 V, 600 MHz sine at tt), as the comparator's tail settles.
+     - high
+     - The cure of C5.
+     - hold bench (CI, every corner): the input slewing at +-0.6 mV/ps through the close; the
+       sample moves by at most 1 LSB from 0.2 to 5 ns after it (a row of the project's
+       configuration).
+   * - C9
+     - d_cosim runs passed or failed on a logic time reversal's length alone.
+     - medium
+     - Each reversal is judged against the CCLK edges that the logic sees inside it: one that
+       spans an edge fails the run, any other is logged.
+     - tests of the log check (an edge inside and one outside the reversed interval); capture
+       bench at every corner.
+
+Review of the recording mode
+============================
+
+The fix of C5 and C8 changes the plan: a mode of the array while the line records, a new pin
+(busy, from the logic's BUSY) and a wake-up phase of the logic before each ramp release. The
+change went to one reviewer with only the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1
+     - The boost's gate was switched between VDD and vbp: each time busy fell, the 18 boost
+       gates and their 200 fF capacitors (~4.5 pF at VDD) were joined to vbp, ~3 pC that cuts
+       off every current on vbp (tails, ramp legs, buffer, the bias core itself) for hundreds
+       of nanoseconds; a record or a conversion right after would be wrong.
+     - high
+     - The boost's gate stays on vbp and a W=16 pfet switches its source; the 200 fF
+       capacitor now decouples vbp in every cell. Drift on the hold bench stays under 1 LSB
+       but at ss_cold.
+     - hold bench (CI, every corner). A bench of back-to-back conversions with RUN restarted
+       right after BUSY falls is not built (listed in signoff/pending).
+   * - P2
+     - The exit step (-0.5 to -13 mV) was not budgeted at the span's ends: a 0.125 V sample
+       at the worst corner less 2.5 sigma of offset lands below the ramp's start.
+     - high
+     - The NMOS dummy is 3.4 um, which leaves -9.4 to +2.2 mV at the start of a conversion
+       over the four corners and the span's ends and middle (pedestal bench, schematic).
+     - span bench (CI, every corner): span_margin; offset bench (CI, tt, 10 samples):
+       span_margin_mismatch.
+   * - P3
+     - Recording mode at ss_cold, 1.62 V, top of the span: the boosted tail of a 0.525 V
+       sample sits within ~0.1 V of VDD, the boost leaves saturation and the follower slows.
+     - medium
+     - Confirmed: the hold bench reads 1.41 LSB at ss_cold (0.38 at tt). Not mended; the row
+       stays pending at that corner with its figure.
+     - hold bench (CI, every corner).
+   * - P4
+     - CONV issued before the line has run out: a cell still tracking when busy rises misses
+       the exit step and reads 10-18 mV high.
+     - medium
+     - Not gated in the logic, which sees neither RUN nor the line. CONV must follow RUN's
+       fall by at least the stop latency (two WCLK periods) and 16 stage delays; the
+       datasheet will state it (listed in signoff/pending until then).
+     - Not run: a sweep of CONV's delay after RUN falls is listed in signoff/pending with R4.
+   * - P5
+     - With the ramp line forced high, the buffer's stage 2 would sink 100-250 uA through the
+       park switch if it were an NMOS common-source stage.
+     - low
+     - Not the case here: stage 2 is a PMOS common source into an NMOS sink on a fixed bias
+       (nb), so the park switch carries the sink's ~20 uA.
+     - rampbuf and noise benches (CI) with busy high; the recording-mode channel runs of the
+       capture and span benches.
+   * - P6
+     - The larger dummy adds a level- and supply-dependent gain term of 0.5-0.75 %, most of
+       the model's 1 % agreement.
+     - low
+     - The model's gain must come from block runs that include the write switch and the mode
+       change.
+     - The model bench (not built yet; its pending row carries the rule).
+   * - P7
+     - Every conversion bench is 512 ns longer, which the CPU budget did not count.
+     - low
+     - Measured in CI (README's table of bench minutes).
+     - CI's own run.

@@ -114,3 +114,64 @@ Benches and whole-channel runs
 30. **d_cosim time reversals.** The Icarus shim reports an error when ngspice rejects a step
     after the logic advanced. Fix: reversals shorter than 0.1 ns (no clock edge fits) are
     logged; any longer one fails the run (tests/test_cwmeas.py).
+
+Sensing node while the line writes (ghost and drift after the close)
+--------------------------------------------------------------------
+
+The hold bench (benches/hold.sp) slews the input at 0.6 mV/ps through window 8's close and
+reports how far the held sample moves 0.2-5 ns after it. With the first cut's comparator it
+moves 9.7 mV for a rising input and 5.2 mV for a falling one (22 and 12 LSB, tt, schematic).
+The hold drives the pair's diode side (M1), so the tail sits at hold + |Vgs1| whether the ramp
+is below the sample (ramp-side device in triode, equal currents) or above it (M1 takes the
+whole tail). The tail can't follow a 0.18 V move in 300 ps; it settles over ~3 ns after the
+close, and M1's gate-source capacitance (~7 % of the hold node) carries it onto the sample.
+Three attempts within the five-transistor comparator, each on the hold bench at tt with the
+changed comparator in place of cw_comp:
+
+31. **Attempt 1: inputs swapped** (ramp on the diode side, hold on the output side). The ramp
+    then sets the tail while the line writes, and the drift fell to 0.39 mV rising and
+    0.11 mV falling. During the conversion, though, the tail follows the rising ramp, and the
+    floating hold rode up with it by 9-17 % of the ramp's travel (19.8 mV for a 0.325 V
+    sample at its trip, tt, in a study deck that is not kept: one comparator against a 10-bit
+    ramp from a bench source). That is a gain error of 1.1-1.2 on every code: the capture's
+    step error and the top of the span (0.525 V would trip near 0.56-0.57 V) both fail.
+    Rejected.
+32. **Attempt 2: a faster tail.** First-stage input a quarter of its size (W=1.25 L=1, with a
+    quarter of the load current) and the tail at 40 uA: 8.1 mV rising, 4.5 mV falling.
+33. **Attempt 3: a faster mirror.** Mirror W=5 L=1 or W=10 L=0.5 (with the first stage
+    scaled): 8.2 mV rising, 5.4-5.9 mV falling, and the offset budget would lose 1-2 mV.
+    No size in this topology removes the tail's large-signal recovery.
+34. **Fix: a recording mode.** While the logic's BUSY is low the ramp buffer parks the ramp
+    line at VDD, so the ramp-side device is off and M1 is a source follower with no mirror in
+    the tail's path. That alone left 4.3 LSB at tt. A boost source on the tail and a clamp on
+    the mirror's diode node (whose slow pole otherwise reaches the hold through M1's drain
+    overlap) brought it to 0.5 LSB. On the way: an L=2 boost put so much drain junction on the
+    tail that 1.7 LSB stayed at tt; a W=24 boost moved the sample by -3 to -27 mV over the
+    corners when the array left recording mode, W=12 by -1 to -15 mV; switching the boost at
+    its gate (a transmission gate to vbp, a pull-up to VDD) dumped ~3 pC into vbp each time
+    busy fell (design review P1), so the gate stays on vbp and a W=16 pfet switches the
+    boost's source; a 200 fF gate capacitor on vbp in every cell keeps the tail's swing,
+    which reaches vbp through the boost's overlap, from moving vbp. Result on the hold bench
+    (schematic): 0.38 (tt), 1.41 (ss_cold), 0.58 (ss_hot) and 0.07 (ff_hot) LSB. At ss_cold
+    the boosted tail of a high sample sits within ~0.1 V of VDD (1.62 V), where the tail and
+    boost leave saturation; that corner stays listed with its figure.
+35. **Sample shifted when the array leaves recording mode.** The tail falls from
+    hold + |Vgs1| at the boosted current to its value at 10 uA, and the clamped diode node
+    rises to its working level; the net moved every sample by -10 to -18 mV at tt (pedestal
+    bench with the recording-mode run and the mode change). The shift is nearly the same at
+    every level, so the NMOS dummy switch takes it back: W = 3.4 um for 2.5 um (about +11 mV
+    a micrometre) leaves -9.4 to +2.2 mV at the conversion over the four corners and the
+    three levels (pedestal bench, schematic). The drawn array adds 0.55 fF from each hold
+    node to the ramp line inside the pair, so the ramp line's fall from VDD at the mode change
+    moves the extracted samples by a further 3-5 mV.
+36. **Span ends: samples spread away from VCLR.** In the first cut's span bench at ss_hot
+    (WCLK 12 ns, 8-bit ramp) 0.125 V samples were stored below the ramp's 0.100 V start
+    (cells already high at release) and 0.525 V samples tripped at 0.550-0.554 V, about 27 mV
+    above the input. The terms measured apart were much smaller: the write switch and the
+    comparator left -7.9 mV at 0.125 V and +2.3 mV at 0.525 V on a sample written in one
+    window (the first cut's cells, read 5 ns after the close, tt), and the comparator trips
+    1.1-1.3 mV late at the 10-bit slope and 5.1-5.6 mV late at the 8-bit slope (trip_ramp
+    bench, tt). The spread is symmetric about VCLR (0.325 V), where the clear leaves every
+    hold one stage before its window opens, so we took it for the tail's lag of the drift case
+    again, grown by the record's back-to-back clears; no run separated it. The recording mode
+    (34) removes that lag, and the span bench at the product's clock judges what is left.

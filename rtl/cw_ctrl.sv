@@ -9,9 +9,11 @@
 //   S      CONV's rising edge seen (two synchroniser flops + edge detect):
 //          MODE8 and TRIM taken into mode8_q/trim_q and held; BUSY high.
 //   S+1    every cell preset to full scale (1023, or 255 with mode8_q).
-//   S+2    ramp_rst falls: the ramp is released (the analog side has had two
-//          cycles to take mode8_q/trim_q).  Call this edge E0; the counter
-//          reads n between E(n) and E(n+1).
+//   S+1 .. S+1+WAKE   wake-up: BUSY is high, so the analog side has left its
+//          recording mode (ramp line parked at VDD, comparators as followers)
+//          and the ramp line and comparators settle at the reset level.
+//   S+2+WAKE  ramp_rst falls: the ramp is released.  Call this edge E0; the
+//          counter reads n between E(n) and E(n+1).
 //   E2     comparators as they were at E0 (two flops behind) are sampled:
 //          a cell already high is forced to code 0 and takes no later edge.
 //   E3..   a cell whose synchronised comparator first reads 1 takes the
@@ -39,7 +41,9 @@
 // its own, the cells are preset a cycle after the start, and the read mux and
 // the Gray-to-binary decode take two read stages each.
 `timescale 1ns/1ps
-module cw_ctrl (
+module cw_ctrl #(
+    parameter int WAKE = 128                    // wake-up counts before the release, 1 to 256
+) (
     input  logic        CCLK,
     input  logic        RST_N,
     input  logic        CONV,
@@ -105,9 +109,11 @@ module cw_ctrl (
     wire  [9:0] gray_nxt = bin ^ (bin >> 1);
 
     // ---- sequencer: one flop per phase, each with a gate or two in front ----
-    //   idle = !BUSY;  arm1: S .. S+1 (preset at S+1);  arm2: S+1 .. S+2
-    //   (release at S+2);  run: E0 .. E(N).
-    logic       arm1, arm2; // the two ARM cycles
+    //   idle = !BUSY;  arm1: S .. S+1 (preset at S+1);  waking: S+1 ..
+    //   S+1+WAKE;  arm2: the cycle before E0 = S+2+WAKE;  run: E0 .. E(N).
+    logic       arm1, arm2; // the first ARM cycle and the one before release
+    logic       waking;
+    logic [7:0] wake;       // wake-up cycles left
     logic       run;        // counting
     logic       at0, at1;   // count is 0, count is 1
     logic       at_last;    // count is N-1
@@ -124,19 +130,28 @@ module cw_ctrl (
             BUSY     <= 1'b0;
             arm1     <= 1'b0;
             arm2     <= 1'b0;
+            waking   <= 1'b0;
+            wake     <= '0;
             run      <= 1'b0;
             ramp_rst <= 1'b1;
             mode8_q  <= 1'b0;
             trim_q   <= 6'd32;
         end else begin
             arm1 <= start;
-            arm2 <= arm1;
+            arm2 <= waking && (wake == 8'd0);
+            if (arm1) begin
+                waking <= 1'b1;
+                wake   <= 8'(WAKE - 1);
+            end else if (waking) begin
+                wake <= wake - 8'd1;
+                if (wake == 8'd0) waking <= 1'b0;
+            end
             if (start) begin
                 BUSY    <= 1'b1;
                 mode8_q <= MODE8;
                 trim_q  <= TRIM;
             end
-            if (arm2) begin                     // S+2 = E0: release the ramp
+            if (arm2) begin                     // E0: release the ramp
                 run      <= 1'b1;
                 ramp_rst <= 1'b0;
             end

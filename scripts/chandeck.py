@@ -9,14 +9,17 @@ import os
 import re
 import subprocess
 
+import cwmeas as m
 from cwmeas import MeasureError, read_figures
 
 VCM = 0.325          # termination return and clear reference, V
-CCLK_NS = 4.0        # 250 MHz count clock
+CCLK_NS = 4.0        # 250 MHz count clock, rising at 2 ns + n 4 ns
+WAKE = 128           # counts of the logic's wake-up between CONV and the release (rtl/cw_ctrl.sv)
 VVP = os.path.join("build", "rtl", "cw_ctrl_cosim.vvp")
 
-REVERSAL_MAX_S = 0.1e-9
 _REVERSAL = re.compile(r"Error: time reversal \(([-0-9.eE+]+)->([-0-9.eE+]+)\) in Icarus Shim VPI!")
+CCLK_HISTORY = "cclk history"
+_EVENT = re.compile(r"^\s*([-0-9.eE+]+)\s+([01UuXxZz][srzu])\s*$")
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -45,27 +48,74 @@ def vdd():
         raise MeasureError("SIGNOFF_VDD unset or garbled")
 
 
+def cclk_rises(text_out):
+    """Rising edges of CCLK (s) from the event history that a logic run prints after the
+    line CCLK_HISTORY (eprint of the logic's clock input)."""
+    lines = text_out.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip() == CCLK_HISTORY)
+    except StopIteration:
+        raise MeasureError("no CCLK history in the run's output")
+    rises, prev = [], None
+    for line in lines[start + 1:]:
+        event = _EVENT.match(line)
+        if not event:
+            if rises or prev is not None:
+                break
+            continue
+        state = event.group(2)[0]
+        if state == "1" and prev != "1":
+            rises.append(float(event.group(1)))
+        prev = state
+    if not rises:
+        raise MeasureError("no CCLK rise in the run's history")
+    return rises
+
+
 def check_log(name, text_out, log):
-    """Fail on any ngspice error in a run's output, but for short logic time reversals.
-    d_cosim's Icarus shim reports "time reversal" when ngspice rejects a step after the
-    logic was advanced; a reversal shorter than REVERSAL_MAX_S holds no clock edge (2 ns
-    apart) and is logged. Any other error, or a longer reversal, fails the run."""
-    for m in _REVERSAL.finditer(text_out):
-        back = float(m.group(1)) - float(m.group(2))
-        if not 0 <= back < REVERSAL_MAX_S:
-            raise MeasureError(f"{name}: the logic was stepped back {back:.3g} s")
-        log.write(f"{name}: logic time reversal of {back:.3g} s (shorter than a clock half-period)\n")
+    """Fail on any ngspice error in a run's output, but for logic time reversals that
+    hold no clock edge.
+
+    d_cosim's Icarus shim reports "time reversal (t_logic->t_new)" when ngspice rejects a
+    step after the logic has run on to t_logic; the logic does not go back. XSPICE hands
+    the logic every event up to the end of the step it tries, so a CCLK edge between
+    t_new and t_logic was clocked in a step that ngspice then threw away: such a reversal
+    fails the run, with the edges taken from the run's own CCLK history. Other reversals
+    are logged; a garbled reversal line fails."""
+    rises = None
+    for line in text_out.splitlines():
+        if "time reversal" not in line:
+            continue
+        rev = _REVERSAL.search(line)
+        if not rev:
+            raise MeasureError(f"{name}: unread reversal line: {line.strip()!r}")
+        t_logic, t_new = float(rev.group(1)), float(rev.group(2))
+        if not t_new < t_logic:
+            raise MeasureError(f"{name}: reversal that does not go back: {line.strip()!r}")
+        if rises is None:
+            rises = cclk_rises(text_out)
+        # 1 ps either side: the shim keeps time in whole picoseconds
+        inside = [e for e in rises if t_new - 1e-12 <= e <= t_logic + 1e-12]
+        if inside:
+            raise MeasureError(f"{name}: the logic was stepped back from {t_logic:.10g} to "
+                               f"{t_new:.10g} s, across the CCLK edge at {inside[0]:.10g} s")
+        log.write(f"{name}: logic time reversal {t_logic:.10g} -> {t_new:.10g} s "
+                  f"({(t_logic - t_new) * 1e12:.0f} ps), no CCLK edge inside\n")
     rest = _REVERSAL.sub("", text_out)
     for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN"):
         if bad in rest:
             raise MeasureError(f"ngspice reported '{bad}' on {name}")
 
 
-def run_deck(name, text, names, workdir, log):
-    """Simulate one deck in workdir; return its figures named in names."""
+def run_deck(name, text, names, workdir, log, files=None):
+    """Simulate one deck in workdir, with the data files it reads (name -> text);
+    return its figures named in names."""
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
+    for fname, body in (files or {}).items():
+        with open(os.path.join(workdir, fname), "w") as f:
+            f.write(body)
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write(SPICEINIT)
     out = os.path.join(workdir, name + ".out")
@@ -85,15 +135,25 @@ def bus(prefix, n=16):
 
 
 CHANNEL = os.path.join("cells", "cw_channel.spice")
+COMP = os.path.join("cells", "cw_comp.spice")
+SAMPLE = os.path.join("cells", "cw_sample.spice")
+
+
+# KLU about halves the CPU time of a whole-channel transient against the default sparse solver,
+# for the same figures (the capture bench's zero run at tt, schematic). None of these decks
+# runs .noise, which KLU breaks.
+SOLVER = ".options klu"
 
 
 def head(title, header, netlist):
-    # the listed blocks come from signoff's netlist; cw_channel, the level above them,
-    # from its own file
+    # the listed blocks come from signoff's netlist; cw_channel, the level above them, and
+    # cw_comp (the ramp deck's stand-in load; inside cw_array it is drawn) from their files
     return f"""* {title}
 .include {header}
 .include {netlist}
 .include {os.path.abspath(CHANNEL)}
+.include {os.path.abspath(COMP)}
+{SOLVER}
 Vdd vdd 0 {{vdd}}
 * board references: VCM (the termination's return, decoupled on the board: 0.5 ohm) and
 * VCLR (10 ohm)
@@ -118,21 +178,138 @@ Vrr rrs 0 pwl(0 {{vdd}} {t_rel_ns}n {{vdd}} {t_rel_ns + 0.1}n 0)
 Rrr rrs ramp_rst 1k
 XB vbp vbn vbpc vdd 0 cw_bias
 XR vbp vbpc vclr ramp_rst mode8 trim0 trim1 trim2 trim3 trim4 trim5 rampc vdd 0 cw_ramp
-XF rampc ramp vbp vdd 0 cw_rampbuf
+Vbusy busys 0 {{vdd}}
+Rbusy busys busy 1k
+XF rampc ramp vbp busy vdd 0 cw_rampbuf
 Rw_ramp ramp ramp_a 20
 Cw_ramp ramp_a 0 60f
 Vpark park0 0 0.6
 Rpark park0 park 1k
-""" + "\n".join(f"XL{k} park ramp_a vbp lc{k} vdd 0 cw_comp" for k in range(18)) + f"""
+""" + "\n".join(f"XL{k} park ramp_a vbp busy lc{k} vdd 0 cw_comp" for k in range(18)) + f"""
 .control
 set num_threads=1
 save ramp_a
-tran 1n {t_end + 20}n
+tran 5n {t_end + 5}n
 meas tran ramp_start_v find v(ramp_a) at={t_rel_ns + CCLK_NS}n
 meas tran ramp_end_v find v(ramp_a) at={t_end}n
 .endc
 .end
 """
+
+
+def channel_ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts):
+    """The ramp in the whole channel, nothing written: the figures of ramp_deck. The kit
+    draws mismatch device by device in netlist order, so in a mismatch sample only a deck
+    that holds cw_channel alone, as every whole-channel run does, has the channel's ramp."""
+    t_end = t_rel_ns + counts * CCLK_NS
+    return head(title, header, netlist) + f"""Vg gen 0 {2 * 0.6 - VCM}
+Rg gen in 50
+Vct vcts 0 1.0
+Rct vcts vctrl 1k
+Vw wcs 0 0
+Rw wcs wclk 50
+Vrun runs 0 {{vdd}}
+Rrun runs run 50
+Vrr rrs 0 pwl(0 {{vdd}} {t_rel_ns}n {{vdd}} {t_rel_ns + 0.1}n 0)
+Rrr rrs ramp_rst 1k
+Vbusy busys 0 {{vdd}}
+Rbusy busys busy_c 1k
+Vmode m8s 0 {{{'vdd' if mode8 else '0'}}}
+Rmode m8s mode8_q 1k
+{_levels("q", "trim_q", code, 6)}
+XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
++ {bus("comp")} vdd 0 cw_channel
+""" + "\n".join(f"Cl{k} comp{k} 0 10f" for k in range(16)) + f"""
+.control
+set num_threads=1
+save xch.ramp_a
+tran 5n {t_end + 5}n
+meas tran ramp_start_v find v(xch.ramp_a) at={t_rel_ns + CCLK_NS}n
+meas tran ramp_end_v find v(xch.ramp_a) at={t_end}n
+.endc
+.end
+"""
+
+
+def vcdl_deck(title, header, netlist, vctrl, thigh_ns, t_end_ns):
+    """The delay line alone at VCTRL, loaded as in the array: cw_vcdl with cw_bias,
+    16 cw_sample cells on the input line, one WCLK pulse through 50 ohm. Prints
+    stage_ps, the mean falling-edge delay of a stage over taps 2 to 14."""
+    vd = vdd()
+    cells = "\n".join(f"XC{k} in h{k} win{k} winb{k} clr{k} vclr vdd 0 cw_sample"
+                      for k in range(16))
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {os.path.abspath(SAMPLE)}
+{SOLVER}
+Vdd vdd 0 {{vdd}}
+XB vbp vbn vbpc vdd 0 cw_bias
+Vct vcts 0 {vctrl:.6f}
+Rct vcts vctrl 1k
+Vw wcs 0 pwl(0 0 1n 0 1.1n {{vdd}} {1 + thigh_ns:.4f}n {{vdd}} {1.1 + thigh_ns:.4f}n 0)
+Rw wcs wclk 50
+Vrun runs 0 {{vdd}}
+Rrun runs run 50
+* the input line at 0.325 V through 25 ohm (the terminated line), VCLR through 100 ohm
+Vin ins 0 {VCM}
+Rin ins in 25
+Vcl vcls 0 {VCM}
+Rcl vcls vclr 100
+XL wclk run vctrl {bus("win")} {bus("winb")} {bus("clr")} vbn vdd 0 cw_vcdl
+{cells}
+* synchroniser preset to its run state (q1 = q2 = 0), so the first pulse enters the line
+.ic v(xl.xsync.a1)=0 v(xl.xsync.a2)={vd} v(xl.xsync.a3)=0 v(xl.xsync.b1)={vd} v(xl.xsync.q1)=0
++ v(xl.xsync.b3)={vd} v(xl.xsync.c1)=0 v(xl.xsync.c2)={vd} v(xl.xsync.c3)=0 v(xl.xsync.d1)={vd}
++ v(xl.xsync.q2)=0 v(xl.xsync.d3)={vd}
+.control
+set num_threads=1
+save xl.t2 xl.t14
+tran 100p {t_end_ns:.3f}n
+meas tran tf2 when v(xl.t2)={vd / 2} fall=1
+meas tran tf14 when v(xl.t14)={vd / 2} fall=1
+let stage_ps = (tf14 - tf2) / 12 * 1e12
+echo "stage_ps = $&stage_ps"
+.endc
+.end
+"""
+
+
+class Clock:
+    """The write clock of a whole-channel run: VCTRL for 500 ps a stage at the corner,
+    period 16 measured stage delays, high for `high_stages` of them."""
+
+    def __init__(self, vctrl, stage_ps, high_stages=8.5):
+        self.vctrl = vctrl
+        self.stage_ps = stage_ps
+        self.tper_ns = 16 * stage_ps * 1e-3
+        self.thigh_ns = high_stages * stage_ps * 1e-3
+
+    def with_high(self, high_stages):
+        return Clock(self.vctrl, self.stage_ps, high_stages)
+
+
+def product_clock(header, netlist, workdir, log):
+    """Search VCTRL for 500 ps a stage on the delay line alone, and return its Clock."""
+    def run(vctrl):
+        # one pulse of the product's high time; the run ends once a 1 ns stage would
+        # have carried it past tap 14
+        name = f"vcdl_{int(round(vctrl * 1e4)):05d}"
+        thigh = 8.5 * m.STAGE_TARGET_PS * 1e-3
+        deck = vcdl_deck(f"delay line at VCTRL {vctrl:.4f} V", header, netlist, vctrl,
+                         thigh, 1.1 + thigh + 16 * 1.0)
+        f = run_deck(name, deck, ["stage_ps"], workdir, log)
+        log.write(f"VCTRL {vctrl:.4f} V: {f['stage_ps']:.2f} ps a stage\n")
+        return f["stage_ps"]
+
+    vctrl, stage_ps, tried = m.find_vctrl(run)
+    log.write(f"clock: VCTRL {vctrl:.4f} V, {stage_ps:.2f} ps a stage after {len(tried)} runs\n")
+    return Clock(vctrl, stage_ps)
+
+
+def line_stage_ps(ts_ns):
+    """Mean spacing of the window closings over cells 2 to 14 (ps)."""
+    return (ts_ns[14] - ts_ns[2]) / 12 * 1e3
 
 
 def _clock_pwl(tper_ns, thigh_ns, t_until_ns, edge_ns=0.1):
@@ -152,31 +329,111 @@ def _levels(prefix, node, code, nbits):
         f"R{prefix}{b} lv_{prefix}{b} {node}{b} 1k" for b in range(nbits))
 
 
-def channel_deck(title, header, netlist, *, vctrl, tper_ns, thigh_ns, t_stop_ns,
-                 vin_pwl, code, mode8, t_conv_ns, counts, control="logic", hold_at_ns=None,
-                 tstep_ns=1.0):
+# CONV comes 40 ns after the last window's close, and the logic releases the ramp ~18 ns
+# later; a bench-released ramp goes at the same time. The writes kick the ramp line, which
+# then settles with a time constant of ~30 ns: released 12 ns after the close the ramp
+# started 9 mV high with 0.125 V written, 58 ns after it ~3 mV (span bench's record at
+# tt, schematic).
+CONV_AFTER_NS = 40.0
+RELEASE_AFTER_NS = 58.0
+
+
+def record_times(clock, frames):
+    """RUN's fall (in write-clock pulse `frames`, counted from 0) and the falling edge of
+    the last pulse through the line: the synchroniser passes two more falling edges of
+    WCLK, so the last pulse is pulse frames + 1."""
+    t_stop = 2.0 + frames * clock.tper_ns + clock.tper_ns / 4
+    t_last_fall = 2.0 + (frames + 1) * clock.tper_ns + clock.thigh_ns
+    return t_stop, t_last_fall
+
+
+def last_close(clock, t_last_fall):
+    """About when the last window of the record closes: stage P, 16 stages and the
+    tap's driver after the last WCLK fall."""
+    return t_last_fall + 18 * clock.stage_ps * 1e-3
+
+
+def conv_time(clock, t_last_fall):
+    return last_close(clock, t_last_fall) + CONV_AFTER_NS
+
+
+def release_time(clock, t_last_fall):
+    # busy rises RELEASE_AFTER_NS after the last close, the ramp WAKE counts later
+    return last_close(clock, t_last_fall) + RELEASE_AFTER_NS + WAKE * CCLK_NS
+
+
+def check_record(name, f, t_last_fall, t_next, clock):
+    """The window closings of a run (figures ts<k> and tfirst, s): the first pulse
+    through the line is pulse 0, the last frame is the expected one, in cell order,
+    and done 5 ns before t_next (CONV or the ramp's release). Returns ts<k> in ns."""
+    ts = [f[f"ts{k}"] * 1e9 for k in range(16)]
+    first = f["tfirst"] * 1e9
+    if not (2.0 + clock.thigh_ns < first < 2.0 + clock.tper_ns + clock.thigh_ns):
+        raise MeasureError(f"{name}: the first pulse through the line is not pulse 0 "
+                           f"(cell 0 first closed at {first:.2f} ns)")
+    if sorted(ts) != ts:
+        raise MeasureError(f"{name}: cells do not sample in order: {ts}")
+    if not (t_last_fall < ts[0] < t_last_fall + clock.tper_ns):
+        raise MeasureError(f"{name}: the last frame is not the one expected "
+                           f"(cell 0 sampled at {ts[0]:.2f} ns)")
+    if not ts[15] < t_next - 5.0:
+        raise MeasureError(f"{name}: cell 15 sampled at {ts[15]:.2f} ns, too near "
+                           f"{t_next:.2f} ns")
+    return ts
+
+
+def record_figures():
+    return [f"ts{k}" for k in range(16)] + ["tfirst"]
+
+
+def cclk_source(path, t_end_ns):
+    """CCLK as a digital source reading `path`, and that file's text: rising at 2 ns and
+    every CCLK_NS after, until t_end. A d_osc would place its edges where the solver's
+    steps fall; a file source puts them exactly on the grid."""
+    rows = ["0 0s"]
+    k = 0
+    while 2.0 + k * CCLK_NS < t_end_ns:
+        t = 2.0 + k * CCLK_NS
+        rows += [f"{t:.4f}e-9 1s", f"{t + CCLK_NS / 2:.4f}e-9 0s"]
+        k += 1
+    lines = ("acclk [di0] cclk_src\n"
+             f'.model cclk_src d_source input_file="{path}"')
+    return lines, "\n".join(rows) + "\n"
+
+
+def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mode8,
+                 t_conv_ns, counts, control="logic", hold_at_ns=None, tstep_ns=1.0,
+                 power=False):
     """The whole channel.
 
     vin_pwl: list of (t_ns, V at IN) points; the 50 ohm generator's EMF is
-    2 V - VCM so that IN (terminated in 50 ohm) takes V. WCLK runs from 2 ns with
-    period tper and high time thigh; RUN falls at t_stop. Prints ts<k>, the last
-    falling edge of each window (s), and vin_end, the input at the end.
+    2 V - VCM so that IN (terminated in 50 ohm) takes V. WCLK runs from 2 ns at
+    `clock`, whole periods until two after RUN's fall at t_stop (the synchroniser
+    lets one more pulse through). Prints ts<k>, the last falling edge of each window
+    (s), and vin_end, the input at the end.
     control = "logic": the logic in d_cosim: CONV rises at t_conv with MODE8 and
       TRIM = code at its inputs; after the conversion ADDR walks 0..15 and each
       code is printed as code<k>.
     control = "bench": no logic; the ramp is released at t_conv for `counts` counts
       from a 1 kohm driver; writes the ramp and comp<k> to TITLE_trips.txt (wrdata) and
-      prints ramp_start_v / ramp_end_v at one count and at the last count.
-    control = "none": no conversion, the ramp held in reset.
-    hold_at_ns: where given, the held samples at that time are printed as hold<k>."""
+      prints ramp_start_v / ramp_end_v at one count and at the last count; with
+      power, also vdd_iavg, the mean VDD current over the counts (A, negative).
+    hold_at_ns: where given, the held samples at that time are printed as hold<k>.
+    tstep_ns caps the solver's step. Returns the deck's text and the data files it
+    reads (name -> text)."""
     vd = vdd()
+    files = {}
+    # times to 0.1 ps, so that the deck reads plainly
+    t_stop_ns, t_conv_ns = round(t_stop_ns, 4), round(t_conv_ns, 4)
+    if hold_at_ns is not None:
+        hold_at_ns = round(hold_at_ns, 4)
     emf = " ".join(f"{t}n {2 * v - VCM:.6f}" for t, v in vin_pwl)
     m8 = "vdd" if mode8 else "0"
     comps = bus("comp")
     if control == "logic":
         # read: ADDR steps every 8 counts (32 ns); the logic's read pipeline shows the
         # addressed code 5 counts after ADDR settles, so D is read 27 ns into each step
-        t_rd = t_conv_ns + (counts + 12) * CCLK_NS + 2.0
+        t_rd = t_conv_ns + (counts + WAKE + 12) * CCLK_NS + 2.0
         t_end = t_rd + 16 * 32
         addr = "\n".join(
             f"Va{b} as{b} 0 pulse(0 {{vdd}} {t_rd + 32 * (1 << b)}n 100p 100p "
@@ -185,14 +442,13 @@ def channel_deck(title, header, netlist, *, vctrl, tper_ns, thigh_ns, t_stop_ns,
         din = " ".join(f"di{k}" for k in range(29, -1, -1))
         din_a = " ".join(f"di{k}" for k in range(29, 0, -1))
         dout = " ".join(f"do{k}" for k in range(18, -1, -1))
+        clock_file = f"{title.replace(' ', '_')}_cclk.txt"
+        clock_lines, files[clock_file] = cclk_source(clock_file, t_end)
         drive = f"""
 * ---- the logic in d_cosim. CCLK (250 MHz) goes to the logic alone, so it is a digital
-* clock (XSPICE d_osc, 100 ps edges) and not an analog source: no analog block sees it,
-* and the solver does not step through 500 clock edges a microsecond.
-Vosc oscc 0 1
-aclk oscc di0 cclk_osc
-.model cclk_osc d_osc cntl_array=[0 2] freq_array=[{1e3 / CCLK_NS}e6 {1e3 / CCLK_NS}e6] duty_cycle=0.5
-+ init_phase=0 rise_delay=100p fall_delay=100p
+* source and not an analog one: no analog block sees it, and the solver does not step
+* through 500 clock edges a microsecond.
+{clock_lines}
 * bench levels into the logic: 1 kohm, 100 ps edges
 Vrstn rstns 0 pwl(0 0 20n 0 20.1n {{vdd}})
 Rrstn rstns rst_n 1k
@@ -217,21 +473,24 @@ aout [{dout}] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 busy qt5 qt4 qt3 qt2 qt1 qt0 qm8 qr
 Rrr qrr ramp_rst 1k
 Rm8 qm8 mode8_q 1k
 """ + "\n".join(f"Rq{b} qt{b} trim_q{b} 1k" for b in range(6)) + """
-Cl_busy busy 0 5f
+Rbusy busy busy_c 1k
 Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u(v(d3)-{vdd/2})
 + + 16*u(v(d4)-{vdd/2}) + 32*u(v(d5)-{vdd/2}) + 64*u(v(d6)-{vdd/2}) + 128*u(v(d7)-{vdd/2})
 + + 256*u(v(d8)-{vdd/2}) + 512*u(v(d9)-{vdd/2})
 """
         meas = "\n".join(f"meas tran code{a} find v(dword) at={t_rd + 32 * a + 27}n" for a in range(16))
+        meas += f"\necho \"{CCLK_HISTORY}\"\neprint di0"
         saves = "dword"
     elif control == "bench":
         t_rel = t_conv_ns
         t_last = t_rel + counts * CCLK_NS
-        t_end = t_last + 20
+        t_end = t_last + 5
         drive = f"""
 * ---- no logic: the ramp released at t_rel for {counts} counts from a 1 kohm driver
 Vrr rrs 0 pwl(0 {{vdd}} {t_rel}n {{vdd}} {t_rel + 0.1}n 0 {t_last}n 0 {t_last + 0.1}n {{vdd}})
 Rrr rrs ramp_rst 1k
+Vbusy busys 0 pwl(0 0 {t_rel - WAKE * CCLK_NS}n 0 {t_rel - WAKE * CCLK_NS + 0.1}n {{vdd}} {t_last}n {{vdd}} {t_last + 0.1}n 0)
+Rbusy busys busy_c 1k
 Vmode m8s 0 {{{m8}}}
 Rmode m8s mode8_q 1k
 {_levels("q", "trim_q", code, 6)}
@@ -242,37 +501,39 @@ Rmode m8s mode8_q 1k
 meas tran ramp_start_v find v(xch.ramp_a) at={t_rel + CCLK_NS}n
 meas tran ramp_end_v find v(xch.ramp_a) at={t_last}n"""
         saves = "xch.ramp_a " + comps
+        if power:
+            meas += (f"\nmeas tran ivdd avg i(vdd) from={t_rel}n to={t_last}n"
+                     f'\necho "vdd_iavg = $&ivdd"')
+            saves += " vdd#branch"
     else:
-        t_end = t_stop_ns + 2 * tper_ns + 40
-        drive = """
-* ---- no conversion in this run: the ramp held in reset
-Vrr rrs 0 {vdd}
-Rrr rrs ramp_rst 1k
-Vmode m8s 0 {vdd}
-Rmode m8s mode8_q 1k
-""" + _levels("q", "trim_q", code, 6) + "\n" + "\n".join(f"Cl{k} comp{k} 0 10f" for k in range(16))
-        meas = ""
-        saves = ""
+        raise MeasureError(f"unknown control {control!r}")
     meas_ts = "\n".join(f"meas tran ts{k} when v(xch.win{k})={vd / 2} fall=LAST" for k in range(16))
+    meas_ts += f"\nmeas tran tfirst when v(xch.win0)={vd / 2} fall=1"
     saves += " " + " ".join(f"xch.win{k}" for k in range(16)) + " in"
     if hold_at_ns is not None:
         meas += "\n" + "\n".join(
             f"meas tran hold{k} find v(xch.xarr.hold{k}) at={hold_at_ns}n" for k in range(16))
         saves += " " + " ".join(f"xch.xarr.hold{k}" for k in range(16))
-    return head(title, header, netlist) + f"""
+    deck = head(title, header, netlist) + f"""
+* With the default truncation-error tolerance (trtol=7) the held samples scatter: 0.325 V
+* written at tt came back as 313-325 mV in the 16 holds. trtol=1 holds them within 10 uV of
+* a run with the logic in d_cosim, whose events cut the step as often (offset bench's
+* 0.325 V run at tt, schematic).
+.options trtol=1
 * ---- input: 50 ohm generator
 Vg gen 0 pwl({emf})
 Rg gen in 50
 * ---- delay-line control, write clock and run
-Vct vcts 0 {vctrl}
+Vct vcts 0 {clock.vctrl:.6f}
 Rct vcts vctrl 1k
-* WCLK: whole periods from 2 ns until the line has stopped, then held low (a clock left
-* running would only toggle the stopped line's input stage, and slow the simulation)
-Vw wcs 0 pwl({_clock_pwl(tper_ns, thigh_ns, t_stop_ns + 3 * tper_ns)})
+* WCLK at {clock.stage_ps:.2f} ps a stage: T {clock.tper_ns:.4f} ns, high {clock.thigh_ns:.4f} ns.
+* Whole periods from 2 ns until the synchroniser has shut the gate, then held low: a clock
+* left running would only toggle the stopped line's input stage, and slow the simulation.
+Vw wcs 0 pwl({_clock_pwl(clock.tper_ns, clock.thigh_ns, t_stop_ns + 2 * clock.tper_ns)})
 Rw wcs wclk 50
 Vrun runs 0 pwl(0 {{vdd}} {t_stop_ns}n {{vdd}} {t_stop_ns + 0.1}n 0)
 Rrun runs run 50
-XCH in vcm vclr vctrl wclk run ramp_rst mode8_q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
+XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
 + {comps} vdd 0 cw_channel
 {drive}
 .control
@@ -285,3 +546,59 @@ meas tran vin_end find v(in) at={t_end - 1}n
 .endc
 .end
 """
+    return deck, files
+
+
+def trim_search(header, netlist, workdir, log, mode8, first=20):
+    """The ramp-only trim search (cwmeas.pick_trim) in 8-bit or 10-bit mode; in a
+    mismatch sample on the whole channel (channel_ramp_deck)."""
+    counts = 256 if mode8 else 1024
+    tag = "trim8" if mode8 else "trim10"
+    deck_of = channel_ramp_deck if os.environ.get("SIGNOFF_SEED") else ramp_deck
+
+    def run(code):
+        deck = deck_of(f"{tag} search, code {code}", header, netlist, code, mode8, 50.0, counts)
+        f = run_deck(f"{tag}_{code:02d}", deck, ["ramp_start_v", "ramp_end_v"], workdir, log)
+        log.write(f"{tag} {code}: start {f['ramp_start_v']:.5f} V, end {f['ramp_end_v']:.5f} V\n")
+        return f["ramp_start_v"], f["ramp_end_v"]
+
+    code, start, end, tried = m.pick_trim(run, first=first)
+    log.write(f"{tag}: code {code} after {len(tried)} runs\n")
+    return code, start, end
+
+
+def bench_trips(name, workdir, t_rel_ns, counts, ramp_start_v, ramp_end_v, log):
+    """Ramp at each comparator's first rise in a control="bench" run's record, and each
+    cell's state ("fired", "high" already at release, "never" within the counts). A cell
+    that reads 0 (already high) gets a trip 1 mV below the ramp's start, one that reads
+    full scale (never fires) 1 mV past its end, so that its margin is negative. The ramp
+    can dip just after its release, so the ramp at release is no such bound."""
+    path = os.path.join(workdir, f"{name}_trips.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{name}: no waveform file")
+    try:
+        rows = [[float(x) for x in line.split()] for line in open(path) if line.strip()]
+    except ValueError:
+        raise MeasureError(f"{name}: garbled waveform file")
+    cols = list(zip(*rows))
+    if len(cols) != 34:
+        raise MeasureError(f"{name}: {len(cols)} columns in the waveform file, 34 expected")
+    t, ramp = cols[0], cols[1]
+    t_rel = t_rel_ns * 1e-9
+    t_last = (t_rel_ns + counts * CCLK_NS) * 1e-9
+    trips, states = [], []
+    for k in range(16):
+        tr = m.first_rise(t, cols[3 + 2 * k], vdd() / 2, t_rel)
+        if tr is None or tr > t_last:
+            trips.append(ramp_end_v + 1e-3)
+            states.append("never")
+        elif tr == t_rel:
+            trips.append(ramp_start_v - 1e-3)
+            states.append("high")
+        else:
+            trips.append(m.value_at(t, ramp, tr))
+            states.append("fired")
+    odd = {k: s for k, s in enumerate(states) if s != "fired"}
+    note = f", not fired: {odd}" if odd else ""
+    log.write(f"{name}: trips {[round(v, 5) for v in trips]}{note}\n")
+    return trips, states

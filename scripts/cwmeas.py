@@ -11,10 +11,9 @@ KT_J_PER_K = 1.380649e-23
 SPAN_V = 0.45            # ramp span, 0.10 to 0.55 V
 RAMP_START_MAX_V = 0.11  # ramp at count 0 (R2)
 RAMP_END_MIN_V = 0.54    # ramp at the last count (R2)
-# The trim aims the last count at 0.56 V: the top of the span (0.525 V) trips ~20-30 mV
-# later than its sample (pedestal, buffer lag and comparator delay add up there), so a
-# ramp that ends at 0.55 V sends the top cells to full scale.
-RAMP_END_TARGET_V = 0.56
+RAMP_END_MAX_V = 0.55    # the trim's aim: the last count at 0.55 V, never past it
+STAGE_TARGET_PS = 500.0  # delay-line stage at the product's clock (2 GS/s)
+VCTRL_WINDOW_V = (0.6, 1.4)
 
 
 class MeasureError(ValueError):
@@ -45,46 +44,135 @@ def read_figures(text, names):
     return found
 
 
-def pick_trim(run, lo=0, hi=63):
-    """Trim search on the ramp alone. run(code) -> (start_v, end_v) simulates the
-    ramp with that code. The ramp end rises with the code (I = Iu (16 + code)), so a
-    bisection finds the least code whose end reaches RAMP_END_TARGET_V; of it and
-    the code below, the one nearer the target that still reaches RAMP_END_MIN_V is
-    taken. Returns (code, start_v, end_v, tried) where tried maps code -> ends."""
+def _finite(name, v):
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise MeasureError(f"{name} gave {v!r}")
+    return float(v)
+
+
+def pick_trim(run, first=20, lo=0, hi=63, max_runs=5):
+    """Trim search on the ramp alone: the largest code whose ramp end is at or below
+    RAMP_END_MAX_V. run(code) -> (start_v, end_v) simulates the ramp with that code
+    (start one count after release, end at the last count).
+
+    The ramp current is Iu (16 + code), so the end is linear in the code: one run
+    predicts the code, two runs fit the line, and a run of the neighbouring code on the
+    far side of 0.55 V confirms it. The picked code must meet R2 (start <= 0.11 V, end
+    >= 0.54 V); where it can't, the search fails with its figures. Returns (code,
+    start_v, end_v, tried) where tried maps code -> (start_v, end_v)."""
     tried = {}
 
-    def ends(code):
-        if code not in tried:
-            start, end = run(code)
-            for v in (start, end):
-                if not (isinstance(v, (int, float)) and math.isfinite(v)):
-                    raise MeasureError(f"ramp run at code {code} gave {v!r}")
-            tried[code] = (float(start), float(end))
-        return tried[code]
+    def measure(code):
+        start, end = run(code)
+        tried[code] = (_finite(f"ramp run at code {code}", start),
+                       _finite(f"ramp run at code {code}", end))
 
-    if ends(lo)[1] >= ends(hi)[1]:
-        raise MeasureError("ramp end does not rise with the trim code")
-    if ends(hi)[1] < RAMP_END_MIN_V:
-        raise MeasureError(f"ramp end {ends(hi)[1]:.4f} V < {RAMP_END_MIN_V} V at code {hi}")
-    a, b = lo, hi          # invariant: end(b) >= target or b == hi
-    if ends(lo)[1] >= RAMP_END_TARGET_V:
-        b = lo
-    while b - a > 1:
-        mid = (a + b) // 2
-        if ends(mid)[1] >= RAMP_END_TARGET_V:
-            b = mid
+    def figures():
+        return ", ".join(f"code {c}: {s:.4f}-{e:.4f} V" for c, (s, e) in sorted(tried.items()))
+
+    code = min(max(first, lo), hi)
+    while True:
+        measure(code)
+        below = [c for c in tried if tried[c][1] <= RAMP_END_MAX_V]
+        above = [c for c in tried if tried[c][1] > RAMP_END_MAX_V]
+        if below and above and max(below) >= min(above):
+            raise MeasureError(f"ramp end does not rise with the trim code ({figures()})")
+        if below and (max(below) == hi or (above and min(above) == max(below) + 1)):
+            best = max(below)
+            break
+        if above and min(above) == lo:
+            raise MeasureError(f"the ramp passes {RAMP_END_MAX_V} V at code {lo} ({figures()})")
+        if len(tried) >= max_runs:
+            raise MeasureError(f"trim search unsettled after {max_runs} runs ({figures()})")
+
+        # next code: from the line through the two runs nearest 0.55 V, or from one run
+        # with the ramp taken to start at its first count
+        near = sorted(tried, key=lambda c: abs(tried[c][1] - RAMP_END_MAX_V))[:2]
+        if len(near) == 2:
+            (ca, (_, ea)), (cb, (_, eb)) = [(c, tried[c]) for c in near]
+            per_code = (eb - ea) / (cb - ca)
+            base_code, base_end = ca, ea
         else:
-            a = mid
-    best = b
-    if b - 1 >= lo and ends(b - 1)[1] >= RAMP_END_MIN_V:
-        if abs(ends(b - 1)[1] - RAMP_END_TARGET_V) < abs(ends(b)[1] - RAMP_END_TARGET_V):
-            best = b - 1
-    start, end = ends(best)
+            start, end = tried[code]
+            per_code = (end - start) / (16 + code)
+            base_code, base_end = code, end
+        if not per_code > 0:
+            raise MeasureError(f"ramp end does not rise with the trim code ({figures()})")
+        guess = base_code + math.floor((RAMP_END_MAX_V - base_end) / per_code + 1e-9)
+
+        # keep it strictly inside what the runs have bracketed, and untried
+        floor_code = max(below) + 1 if below else lo
+        ceil_code = min(above) - 1 if above else hi
+        code = min(max(guess, floor_code), ceil_code)
+
+    start, end = tried[best]
     if start > RAMP_START_MAX_V:
-        raise MeasureError(f"ramp start {start:.4f} V > {RAMP_START_MAX_V} V at code {best}")
+        raise MeasureError(f"ramp start {start:.4f} V > {RAMP_START_MAX_V} V at code {best} "
+                           f"({figures()})")
     if end < RAMP_END_MIN_V:
-        raise MeasureError(f"ramp end {end:.4f} V < {RAMP_END_MIN_V} V at code {best}")
+        raise MeasureError(f"ramp end {end:.4f} V < {RAMP_END_MIN_V} V at code {best}, the largest "
+                           f"code at or below {RAMP_END_MAX_V} V: the trim's step is too coarse "
+                           f"here ({figures()})")
     return best, start, end, dict(tried)
+
+
+def find_vctrl(run, target_ps=STAGE_TARGET_PS, tol_ps=5.0, first_v=1.0, window=VCTRL_WINDOW_V,
+               max_runs=6):
+    """VCTRL for a stage delay of target_ps. run(vctrl) -> mean stage delay (ps), which
+    falls as VCTRL rises. The stage current is linear in VCTRL above the V-to-I's knee, so
+    the search is a secant on the stage rate (1 / delay), kept inside any bracket found.
+    Returns (vctrl, delay_ps, tried) with tried a list of (vctrl, delay_ps); fails with
+    its figures when max_runs runs leave the delay more than tol_ps off."""
+    lo, hi = window
+    tried = []
+
+    def figures():
+        return ", ".join(f"{v:.4f} V: {d:.1f} ps" for v, d in tried)
+
+    v = min(max(first_v, lo), hi)
+    for _ in range(max_runs):
+        d = _finite(f"delay-line run at VCTRL {v:.4f} V", run(v))
+        if not d > 0:
+            raise MeasureError(f"delay-line run at VCTRL {v:.4f} V gave {d} ps")
+        tried.append((v, d))
+        ordered = sorted(tried)
+        if any(b[1] >= a[1] for a, b in zip(ordered, ordered[1:])):
+            raise MeasureError(f"stage delay does not fall as VCTRL rises ({figures()})")
+        if abs(d - target_ps) <= tol_ps:
+            return v, d, list(tried)
+
+        slow = [p for p in tried if p[1] > target_ps]
+        fast = [p for p in tried if p[1] < target_ps]
+        if slow and fast:
+            a = max(slow)              # the slow point of highest VCTRL
+            b = min(fast)              # the fast point of lowest VCTRL
+            pair = (a, b)
+        elif len(tried) >= 2:
+            pair = tuple(sorted(tried, key=lambda p: abs(1 / p[1] - 1 / target_ps))[:2])
+        else:
+            # one run: the rate taken as proportional to VCTRL - 0.6 V, where its line
+            # meets zero at tt (capture bench's clock search, schematic)
+            knee = 0.6
+            step = (v - knee) * (d / target_ps - 1)
+            nxt = v + max(-0.3, min(0.3, step))
+            pair = None
+        if pair is not None:
+            (va, da), (vb, db) = pair
+            ra, rb = 1 / da, 1 / db
+            nxt = va + (1 / target_ps - ra) * (vb - va) / (rb - ra)
+            if slow and fast:
+                # stay inside the bracket, off its ends
+                margin = 0.05 * (b[0] - a[0])
+                nxt = min(max(nxt, a[0] + margin), b[0] - margin)
+        nxt = min(max(nxt, lo), hi)
+        if any(abs(nxt - p[0]) < 1e-6 for p in tried):
+            if nxt in (lo, hi):
+                raise MeasureError(f"{target_ps:.0f} ps a stage lies outside the control window "
+                                   f"{lo}-{hi} V ({figures()})")
+            raise MeasureError(f"VCTRL search stalled ({figures()})")
+        v = nxt
+    raise MeasureError(f"stage delay not within {tol_ps} ps of {target_ps:.0f} ps after "
+                       f"{max_runs} runs ({figures()})")
 
 
 def _finite_list(name, values, n=None):
@@ -140,23 +228,33 @@ def ghost_lsb(held_after_full, held_after_zero, lsb_v):
     return max(abs(x - y) for x, y in zip(a, b)) / lsb_v
 
 
-def span_margins(trip_low_v, trip_high_v, ramp_start_v, ramp_end_v, span_in_v=0.4):
-    """Span bench. trip_low/high: ramp at each cell's comparator edge with the
-    bottom (0.125 V) and the top (0.525 V) of the span written. Returns
-    (margin_mv, gain_spread_pct): the least distance of any trip from the ramp's
-    ends (ramp_start_v at count 0 of the bottom's run, ramp_end_v at the last count
-    of the top's run), and the spread (max - min) of
-    the per-cell gains (trip_high - trip_low) / span_in_v, in % of their mean."""
+def ends_margin_mv(trip_low_v, trip_high_v, ramp_start_v, ramp_end_v):
+    """The least distance (mV) of any cell's trip inside the ramp: the bottom trips
+    (0.125 V written) above ramp_start_v, the top trips (0.525 V written) below
+    ramp_end_v. A cell that reads 0 or full scale comes in with a trip at or beyond
+    the end it missed, so the margin is negative there."""
     lo = _finite_list("trips at the bottom", trip_low_v)
     hi = _finite_list("trips at the top", trip_high_v, len(lo))
     if len(lo) < 2:
         raise MeasureError("too few cells")
-    margin = min(min(v - ramp_start_v for v in lo), min(ramp_end_v - v for v in hi))
-    gains = [(h - l) / span_in_v for l, h in zip(lo, hi)]
+    start = _finite("ramp start", ramp_start_v)
+    end = _finite("ramp end", ramp_end_v)
+    return min(min(v - start for v in lo), min(end - v for v in hi)) * 1e3
+
+
+def span_margins(trip_low_v, trip_high_v, ramp_start_v, ramp_end_v, span_in_v=0.4):
+    """Span bench. trip_low/high: ramp at each cell's comparator edge with the
+    bottom (0.125 V) and the top (0.525 V) of the span written. Returns
+    (margin_mv, gain_spread_pct): ends_margin_mv against ramp_start_v (count 0 of the
+    bottom's run) and ramp_end_v (the last count of the top's run), and the spread
+    (max - min) of the per-cell gains (trip_high - trip_low) / span_in_v, in % of
+    their mean."""
+    margin = ends_margin_mv(trip_low_v, trip_high_v, ramp_start_v, ramp_end_v)
+    gains = [(h - l) / span_in_v for l, h in zip(trip_low_v, trip_high_v)]
     mean = sum(gains) / len(gains)
     if not (mean > 0):
         raise MeasureError("gain is not positive")
-    return margin * 1e3, (max(gains) - min(gains)) / mean * 100.0
+    return margin, (max(gains) - min(gains)) / mean * 100.0
 
 
 def ktc_v2(temp_c, c_farad):

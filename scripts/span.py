@@ -1,12 +1,14 @@
 """span: the ends of the input span against the ramp, as a signoff command bench.
 
-At signoff's corner: a trim search on the ramp alone in each mode (R2: the ramp must
-start at or below 0.11 V and reach 0.54 V at the last count in both modes), then the
-whole channel at WCLK duties of 45, 50 and 55 % (R9): 0.125 V and then 0.525 V written
-into all cells, stop, an 8-bit conversion released by the bench (no logic), and the
-ramp read at each comparator's edge (R11). Prints margin_mv, the least distance of
-any cell's trip from the ramp's ends, gain_spread_pct, the spread of the per-cell
-gains, and the trim codes. Exits non-zero, printing no figure, on any failure.
+At signoff's corner: the product's clock (VCTRL searched for 500 ps a stage on the
+delay line alone, WCLK at 16 stage delays), a trim search on the ramp alone in each mode
+(R2: the ramp must start at or below 0.11 V and end at 0.54-0.55 V at the last count in
+both modes), then the whole channel with WCLK high for 8, 8.5 and 9 stage delays (R9):
+0.125 V and then 0.525 V written into all cells, stop, an 8-bit conversion released by
+the bench (no logic), and the ramp read at each comparator's edge (R11). Prints
+margin_mv, the least distance of any cell's trip from the ramp's ends, gain_spread_pct,
+the spread of the per-cell gains, the trim codes and ramp ends, and the clock. Exits
+non-zero, printing no figure, on any failure.
 """
 import os
 import sys
@@ -16,72 +18,49 @@ import chandeck as cd  # noqa: E402
 import cwmeas as m  # noqa: E402
 
 BOTTOM, TOP = 0.125, 0.525
-DUTIES = (0.45, 0.50, 0.55)
-VCTRL = 1.0
-TPER_NS = 12.0
+HIGH_STAGES = (8.0, 8.5, 9.0)
+# RUN falls in write-clock pulse 3 (counted from 0): every write kicks the ramp line, which
+# is still settling three frames in, and the bottom trips moved by up to 1 mV between one
+# and three frames before the last (span bench's record at tt, schematic).
 FRAMES = 3
 
 
-def trim(header, netlist, workdir, log, mode8):
-    counts = 256 if mode8 else 1024
-    tag = "m8" if mode8 else "m10"
-
-    def run(code):
-        deck = cd.ramp_deck(f"trim search {tag}, code {code}", header, netlist, code, mode8,
-                            50.0, counts)
-        f = cd.run_deck(f"trim_{tag}_{code:02d}", deck, ["ramp_start_v", "ramp_end_v"],
-                        workdir, log)
-        return f["ramp_start_v"], f["ramp_end_v"]
-    return m.pick_trim(run)
-
-
-def trips(header, netlist, workdir, log, code, duty, level):
-    t_stop = 2.0 + FRAMES * TPER_NS + TPER_NS / 4
-    t_rel = t_stop + 3 * TPER_NS + 30.0
-    name = f"span_{int(duty * 100)}_{int(level * 1000)}"
-    deck = cd.channel_deck(name, header, netlist, vctrl=VCTRL, tper_ns=TPER_NS,
-                           thigh_ns=duty * TPER_NS, t_stop_ns=t_stop,
-                           vin_pwl=[(0, level), (t_rel + 2000, level)], code=code, mode8=True,
-                           t_conv_ns=t_rel, counts=256, control="bench")
-    f = cd.run_deck(name, deck, ["ramp_start_v", "ramp_end_v"], workdir, log)
-    path = os.path.join(workdir, f"{name}_trips.txt")
-    if not os.path.isfile(path):
-        raise m.MeasureError(f"{name}: no waveform file")
-    cols = list(zip(*[[float(x) for x in line.split()] for line in open(path) if line.strip()]))
-    if len(cols) != 34:
-        raise m.MeasureError(f"{name}: {len(cols)} columns in the waveform file, 34 expected")
-    t, ramp = cols[0], cols[1]
-    t_last = (t_rel + 256 * cd.CCLK_NS) * 1e-9
-    trips = []
-    for k in range(16):
-        tr = m.first_rise(t, cols[3 + 2 * k], cd.vdd() / 2, t_rel * 1e-9)
-        if tr is None or tr > t_last:
-            # never fired within the conversion: reads full scale; counted as tripping
-            # 1 mV past the ramp's end, so that its margin is negative
-            trips.append(f["ramp_end_v"] + 1e-3)
-            log.write(f"{name}: cell {k} never fired\n")
-        else:
-            # a cell already high at release gets the ramp at release: a margin <= 0
-            trips.append(m.value_at(t, ramp, tr))
-    log.write(f"{name}: trips {[round(v, 5) for v in trips]}\n")
-    return trips, f["ramp_start_v"], f["ramp_end_v"]
+def trips(header, netlist, workdir, log, clock, code, level, high):
+    t_stop, t_last_fall = cd.record_times(clock, FRAMES)
+    t_rel = cd.release_time(clock, t_last_fall)
+    name = f"span_h{int(high * 10)}_{int(level * 1000)}"
+    deck, files = cd.channel_deck(name, header, netlist, clock=clock, t_stop_ns=t_stop,
+                                  vin_pwl=[(0, level), (t_rel + 2000, level)], code=code,
+                                  mode8=True, t_conv_ns=t_rel, counts=256, control="bench",
+                                  tstep_ns=4.0)
+    names = ["ramp_start_v", "ramp_end_v"] + cd.record_figures()
+    f = cd.run_deck(name, deck, names, workdir, log, files)
+    cd.check_record(name, f, t_last_fall, t_rel, clock)
+    found, _ = cd.bench_trips(name, workdir, t_rel, 256, f["ramp_start_v"], f["ramp_end_v"],
+                               log)
+    return found, f["ramp_start_v"], f["ramp_end_v"]
 
 
 def main():
     header, netlist, workdir = cd.env_paths()
-    log = open(os.path.join(workdir, "span.log"), "w")
-    code10, s10, e10, _ = trim(header, netlist, workdir, log, False)
-    code8, s8, e8, _ = trim(header, netlist, workdir, log, True)
+    log = open(os.path.join(workdir, "span.log"), "w", buffering=1)
+    clock = cd.product_clock(header, netlist, workdir, log)
+    code8, s8, e8 = cd.trim_search(header, netlist, workdir, log, mode8=True)
+    code10, s10, e10 = cd.trim_search(header, netlist, workdir, log, mode8=False, first=code8)
     margins, spreads = [], []
-    for duty in DUTIES:
-        lo, s_a, e_a = trips(header, netlist, workdir, log, code8, duty, BOTTOM)
-        hi, s_b, e_b = trips(header, netlist, workdir, log, code8, duty, TOP)
+    for high in HIGH_STAGES:
+        at = clock.with_high(high)
+        lo, s_a, _ = trips(header, netlist, workdir, log, at, code8, BOTTOM, high)
+        hi, _, e_b = trips(header, netlist, workdir, log, at, code8, TOP, high)
         # each level against its own run's ramp: the bottom against that run's start,
         # the top against that run's end
         margin, spread = m.span_margins(lo, hi, s_a, e_b, TOP - BOTTOM)
-        log.write(f"duty {duty}: margin {margin:.2f} mV, spread {spread:.3f} %\n")
+        log.write(f"high {high} stages: margin {margin:.2f} mV, spread {spread:.3f} %\n")
         margins.append(margin)
         spreads.append(spread)
+    print(f"vctrl_v = {clock.vctrl:.4f}")
+    print(f"stage_ps = {clock.stage_ps:.2f}")
+    print(f"wclk_period_ns = {clock.tper_ns:.4f}")
     print(f"trim10_code = {code10}")
     print(f"trim8_code = {code8}")
     print(f"ramp10_start_mv = {s10 * 1e3:.2f}")

@@ -10,18 +10,22 @@
 //             having been low at edge e-1, while idle: at edge e+2 ("S")
 //             mode8_q/trim_q take MODE8/TRIM and BUSY rises; at S+1 the codes
 //             go to full scale FS.  S is phase 0; phase counts edges from S.
-//   release   phase 2 (edge E0): ramp_rst falls.  Edge E(m) is phase m + 2.
+//   wake-up   phases 1 .. WAKE + 1: BUSY high, ramp_rst still high.
+//   release   phase WAKE + 2 (edge E0): ramp_rst falls.  Edge E(m) is phase
+//             m + W2, W2 = WAKE + 2.
 //   capture   the comparator of a cell as sampled at E(m), m = 0 .. N-2: the
 //             first m at which it is high is the cell's edge f.  f = 0 (high
 //             at release) reads 0, else f + 1.  The code appears at E(f+2)
-//             (phase f + 4).  A cell first high at E(N-1) or later, or never,
+//             (phase f + W2 + 2).  A cell first high at E(N-1) or later, or never,
 //             keeps FS.
-//   end       phase N + 2 (edge E(N)): ramp_rst rises, BUSY falls; nothing
+//   end       phase N + W2 (edge E(N)): ramp_rst rises, BUSY falls; nothing
 //             changes until the next start.  N = 1024, FS = 1023 (MODE8: 256, 255).
 //   read      ADDR is taken at an edge; the code that cell holds before the
 //             next edge reaches D three edges after that (reset: D 0).
 `timescale 1ns/1ps
-module cw_ctrl_ref (
+module cw_ctrl_ref #(
+    parameter int WAKE = 128
+) (
     input  logic        CCLK,
     input  logic        RST_N,
     input  logic        CONV,
@@ -35,6 +39,7 @@ module cw_ctrl_ref (
     output logic        BUSY,
     output logic [9:0]  D
 );
+    localparam int W2 = WAKE + 2;   // phase of the release edge E0
     int  after_reset;        // edges since RST_N rose (saturates at 3)
     bit  conv_prev;          // CONV at the previous active edge
     int  seen_at;            // edges since CONV was first seen high (-1: none pending)
@@ -85,16 +90,16 @@ module cw_ctrl_ref (
                 phase++;
                 if (phase == 1)                                     // S+1: preset
                     for (int k = 0; k < 16; k++) code[k] = fs;
-                if (phase == 2) ramp_rst = 0;                       // E0
+                if (phase == W2) ramp_rst = 0;                      // E0
                 for (int k = 0; k < 16; k++) begin
                     // write the code two edges after the comparator was seen
-                    if (first_m[k] >= 0 && phase == first_m[k] + 4)
+                    if (first_m[k] >= 0 && phase == first_m[k] + W2 + 2)
                         code[k] = (first_m[k] == 0) ? 0 : first_m[k] + 1;
-                    // sample at E(m), m = phase - 2, for m = 0 .. N-2
-                    if (first_m[k] < 0 && phase >= 2 && phase - 2 <= n_counts - 2 && comp[k])
-                        first_m[k] = phase - 2;
+                    // sample at E(m), m = phase - W2, for m = 0 .. N-2
+                    if (first_m[k] < 0 && phase >= W2 && phase - W2 <= n_counts - 2 && comp[k])
+                        first_m[k] = phase - W2;
                 end
-                if (phase == n_counts + 2) begin                   // E(N)
+                if (phase == n_counts + W2) begin                  // E(N)
                     ramp_rst = 1;
                     BUSY     = 0;
                     running  = 0;

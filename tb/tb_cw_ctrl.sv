@@ -18,6 +18,7 @@
 module tb_cw_ctrl;
     localparam real T   = 4.0;    // CCLK period, ns (250 MHz)
     localparam real T0  = 2.0;    // first rising edge; edges at T0 + k*T
+    localparam int  WAKE = 128;   // the design's wake-up counts (checked against dut.WAKE)
 
     logic        CCLK = 0, RST_N, CONV, MODE8;
     logic [5:0]  TRIM;
@@ -34,7 +35,7 @@ module tb_cw_ctrl;
 
     cw_ctrl dut (.CCLK, .RST_N, .CONV, .MODE8, .TRIM, .comp, .ADDR,
                  .ramp_rst, .mode8_q, .trim_q, .BUSY, .D);
-    cw_ctrl_ref ref_model (.CCLK, .RST_N, .CONV, .MODE8, .TRIM, .comp, .ADDR,
+    cw_ctrl_ref #(.WAKE(WAKE)) ref_model (.CCLK, .RST_N, .CONV, .MODE8, .TRIM, .comp, .ADDR,
                  .ramp_rst(r_ramp_rst), .mode8_q(r_mode8_q), .trim_q(r_trim_q),
                  .BUSY(r_BUSY), .D(r_D));
     cw_ctrl_cosim wrap (.din({ADDR, comp, TRIM, MODE8, CONV, RST_N, CCLK}), .dout(dout));
@@ -155,8 +156,8 @@ module tb_cw_ctrl;
         MODE8 = m8;
         TRIM  = tr;
         CONV  = 1;
-        // seen at the next edge e; S = e + 2 edges; E0 = S + 2 edges
-        tE0 = next_edge($realtime) + 4 * T;
+        // seen at the next edge e; S = e + 2 edges; E0 = S + WAKE + 2 edges
+        tE0 = next_edge($realtime) + (WAKE + 4) * T;
         cycles(3);
         CONV = 0;
     endtask
@@ -265,10 +266,17 @@ module tb_cw_ctrl;
         check(trim_q === 6'd7 && mode8_q === 1, "trim_q/mode8_q taken at CONV (8-bit)");
         end_case();
 
-        // --- ramp timing: release 2 cycles after S, 1024 counts, BUSY ---
+        // --- ramp timing: wake-up with BUSY high, release WAKE + 2 cycles after S,
+        // 1024 counts ---
         begin_case("ramp_timing");
+        check(dut.WAKE == WAKE, $sformatf("the design's wake-up is %0d counts, the bench's %0d",
+                                         dut.WAKE, WAKE));
         comps_low();
         convert(0, 6'd20);
+        #(tE0 - (WAKE - 1) * T - $realtime);
+        check(BUSY === 1 && ramp_rst === 1, "wake-up starts: BUSY high, ramp held in reset");
+        #(tE0 - 0.5 * T - $realtime);
+        check(BUSY === 1 && ramp_rst === 1, "wake-up ends: BUSY high, ramp held in reset");
         wait (ramp_rst === 1'b0);
         check($realtime >= tE0 && $realtime < tE0 + 1.0,
               $sformatf("ramp released at %0.3f ns, expected just after %0.3f", $realtime, tE0));

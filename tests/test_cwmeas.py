@@ -24,37 +24,110 @@ def test_read_figures_missing_and_garbled_fail():
         m.read_figures("y = nan\n", ["y"])
 
 
-def linear_ramp(gain):
-    # end = 0.1 + gain * (16 + code): linear in the leg count
-    return lambda code: (0.1, 0.1 + gain * (16 + code))
+def linear_ramp(gain, start=0.1):
+    # end = start + gain * (16 + code): linear in the leg count
+    return lambda code: (start, start + gain * (16 + code))
 
 
-def test_pick_trim_known_answer():
-    # end(code) = 0.1 + 0.0095 (16 + c): the target 0.56 V lies at c = 32.42, so 32 (0.5560)
-    code, start, end, tried = m.pick_trim(linear_ramp(0.0095))
-    assert code == 32
-    assert abs(end - m.RAMP_END_TARGET_V) <= 0.0095 / 2 + 1e-12
-    assert end >= m.RAMP_END_MIN_V
-    assert len(tried) <= 9
+def counted(run):
+    calls = []
+
+    def wrapped(x):
+        calls.append(x)
+        return run(x)
+    return wrapped, calls
 
 
-def test_pick_trim_factor_two_moves_code():
-    c1 = m.pick_trim(linear_ramp(0.0095))[0]
-    c2 = m.pick_trim(linear_ramp(0.0095 * 2))[0]     # twice the current: code ~8
-    assert c2 < c1 - 15
-    c3 = m.pick_trim(linear_ramp(0.0095 * 2 / 3))[0]  # two thirds: code ~55
-    assert c3 > c1 + 15
+def test_pick_trim_known_answer_from_either_side():
+    # end(code) = 0.1 + 0.0095 (16 + c): 0.55 V lies at c = 31.37, so 31 (0.5465 V)
+    for first in (5, 20, 31, 32, 60):
+        run, calls = counted(linear_ramp(0.0095))
+        code, start, end, tried = m.pick_trim(run, first=first)
+        assert code == 31
+        assert math.isclose(end, 0.1 + 0.0095 * 47)
+        assert tried[32][1] > m.RAMP_END_MAX_V          # the neighbour above was run
+        assert len(calls) <= 3 and len(set(calls)) == len(calls)
 
 
-def test_pick_trim_falling_or_short_ramp_fails():
+def test_pick_trim_end_on_the_aim_is_taken():
+    ends = lambda c: (0.1, 0.55 + (c - 29) * 0.01)    # exactly 0.55 V at code 29
+    for first in (0, 29, 45):
+        assert m.pick_trim(ends, first=first)[0] == 29
+    # 0.1 mV past it: the code below
+    assert m.pick_trim(lambda c: (0.1, 0.5501 + (c - 29) * 0.008), first=29)[0] == 28
+
+
+def test_pick_trim_bent_line_settles():
+    # end bends away from a line (finite output resistance): still bounded and right
+    bent = lambda c: (0.1, 0.1 + 0.0095 * (16 + c) - 2e-5 * c * c)
+    code, _, end, tried = m.pick_trim(bent, first=10)
+    assert end <= 0.55 and bent(code + 1)[1] > 0.55
+    assert len(tried) <= 5
+
+
+def test_pick_trim_top_code_and_factor_two():
+    code, _, end, _ = m.pick_trim(linear_ramp(0.0069))    # 0.1 + 65 x 6.9 mV = 0.5485 V
+    assert code == 49
+    # a slow ramp whose top code still ends in 0.54-0.55 V
+    code, _, end, _ = m.pick_trim(linear_ramp(0.00565))
+    assert code == 63 and 0.54 <= end <= 0.55
+    # twice the current: code 7 (0.1 + 23 x 19.2 mV = 0.5416 V) against 31
+    assert m.pick_trim(linear_ramp(0.0192))[0] == 7
+
+
+def test_pick_trim_fails_with_figures():
+    with pytest.raises(m.MeasureError, match="too coarse"):
+        m.pick_trim(linear_ramp(0.024))                 # steps of 24 mV: 0.532 or 0.556 V
     with pytest.raises(m.MeasureError):
-        m.pick_trim(lambda c: (0.1, 0.6 - 0.001 * c))      # swapped sign
+        m.pick_trim(lambda c: (0.1, 0.6 - 0.001 * c))    # falling
     with pytest.raises(m.MeasureError):
-        m.pick_trim(linear_ramp(0.004))                     # can't reach 0.54 V
+        m.pick_trim(linear_ramp(0.004))                  # can't reach 0.54 V at code 63
     with pytest.raises(m.MeasureError):
-        m.pick_trim(lambda c: (0.2, 0.1 + 0.0095 * (16 + c)))  # start too high
+        m.pick_trim(linear_ramp(0.03))                   # past 0.55 V at code 0
+    with pytest.raises(m.MeasureError, match="start"):
+        m.pick_trim(lambda c: (0.2, 0.1 + 0.0095 * (16 + c)))
     with pytest.raises(m.MeasureError):
         m.pick_trim(lambda c: (0.1, float("nan")))
+    with pytest.raises(m.MeasureError):
+        m.pick_trim(lambda c: (0.1, "0.5"))
+
+
+def stage_rate_line(v):
+    # delay of a line whose stage current is linear in VCTRL above 0.58 V
+    return 1e3 / (5.6 * (v - 0.58))
+
+
+def test_find_vctrl_linear_rate():
+    run, calls = counted(stage_rate_line)
+    v, d, tried = m.find_vctrl(run)
+    assert abs(d - 500) <= 5
+    assert math.isclose(d, stage_rate_line(v))
+    assert len(calls) <= 3
+
+
+def test_find_vctrl_curved_and_from_either_side():
+    curved = lambda v: 2600 * math.exp(-(v - 0.6) / 0.35)     # 500 ps at 1.177 V
+    for first in (0.7, 1.0, 1.35):
+        run, calls = counted(curved)
+        v, d, _ = m.find_vctrl(run, first_v=first)
+        assert abs(d - 500) <= 5 and abs(v - 1.177) < 0.01
+        assert len(calls) <= 6
+        assert all(0.6 <= x <= 1.4 for x in calls)
+
+
+def test_find_vctrl_fails():
+    with pytest.raises(m.MeasureError, match="outside"):
+        m.find_vctrl(lambda v: 900 - 100 * v)                  # slower than 500 ps everywhere
+    with pytest.raises(m.MeasureError, match="outside"):
+        m.find_vctrl(lambda v: 300 - 100 * v)                  # faster everywhere
+    with pytest.raises(m.MeasureError):
+        m.find_vctrl(lambda v: 150 + 300 * v)                  # rising with VCTRL
+    with pytest.raises(m.MeasureError):
+        m.find_vctrl(lambda v: float("nan"))
+    with pytest.raises(m.MeasureError):
+        m.find_vctrl(lambda v: -5.0)
+    with pytest.raises(m.MeasureError, match="after 2 runs"):
+        m.find_vctrl(stage_rate_line, tol_ps=0.0, max_runs=2)
 
 
 def test_step_known_answer_and_guard():
@@ -113,11 +186,33 @@ def test_span_margins_known_and_both_orders():
     assert math.isclose(spread, (max(gains) - min(gains)) / (sum(gains) / 3) * 100)
     margin2, spread2 = m.span_margins(lo[::-1], hi[::-1], 0.1, 0.55)
     assert math.isclose(margin, margin2) and math.isclose(spread, spread2)
-    # bottom nearer its end than the top: the bottom one is picked
-    margin3, _ = m.span_margins([0.104, 0.13], [0.5, 0.5], 0.1, 0.55)
-    assert math.isclose(margin3, 4.0)
     with pytest.raises(m.MeasureError):
         m.span_margins([0.13], [0.53], 0.1, 0.55)
+
+
+def test_ends_margin_either_end_in_both_orders():
+    # the top is nearer its end: 0.55 - 0.541 = 9 mV against 0.112 - 0.1 = 12 mV
+    lo, hi = [0.120, 0.112, 0.130], [0.530, 0.541, 0.525]
+    assert math.isclose(m.ends_margin_mv(lo, hi, 0.1, 0.55), 9.0)
+    assert math.isclose(m.ends_margin_mv(lo[::-1], hi[::-1], 0.1, 0.55), 9.0)
+    # the bottom is nearer: 0.104 - 0.1 = 4 mV
+    lo2 = [0.104, 0.130, 0.120]
+    assert math.isclose(m.ends_margin_mv(lo2, hi, 0.1, 0.55), 4.0)
+    assert math.isclose(m.ends_margin_mv(lo2[::-1], hi, 0.1, 0.55), 4.0)
+    # a cell at code 0 (tripped below the start) or full scale (past the end): negative
+    assert m.ends_margin_mv([0.098, 0.13], [0.53, 0.53], 0.1, 0.55) < 0
+    assert math.isclose(m.ends_margin_mv([0.13, 0.13], [0.53, 0.551], 0.1, 0.55), -1.0)
+
+
+def test_ends_margin_bad_input_fails():
+    with pytest.raises(m.MeasureError):
+        m.ends_margin_mv([0.13, 0.12], [0.53], 0.1, 0.55)
+    with pytest.raises(m.MeasureError):
+        m.ends_margin_mv([0.13, "x"], [0.53, 0.52], 0.1, 0.55)
+    with pytest.raises(m.MeasureError):
+        m.ends_margin_mv([0.13, 0.12], [0.53, 0.52], float("nan"), 0.55)
+    with pytest.raises(m.MeasureError):
+        m.ends_margin_mv(None, [0.53, 0.52], 0.1, 0.55)
 
 
 def test_noise_terms():
@@ -133,19 +228,75 @@ def test_noise_terms():
         m.noise_total_uv(1e-8, 0, 0.5, 0, 0)
 
 
-def test_check_log_reversal_and_errors():
+def reversal(t_logic, t_new):
+    return f"Error: time reversal ({t_logic:.10g}->{t_new:.10g}) in Icarus Shim VPI!\n"
+
+
+def cclk_history(t_from_ns, t_to_ns):
+    # as a logic run prints it: the marker, then eprint's table of CCLK events
+    rows = ["cclk history", "**** Results Data ****", "Time or Step", "di0"]
+    t = t_from_ns
+    while t < t_to_ns:
+        rows += [f"{t * 1e-9:.9e}    1s", f"{(t + 2) * 1e-9:.9e}    0s"]
+        t += 4
+    return "\n".join(rows + ["**** Messages ****", ""])
+
+
+HISTORY = cclk_history(998.0, 2010.0)       # rises at 998, 1002, ... 2006 ns
+
+
+def test_cclk_rises_read_and_missing_fails():
+    import chandeck as cd
+    rises = cd.cclk_rises("x = 1\n" + HISTORY)
+    assert len(rises) == 253 and math.isclose(rises[1], 1002e-9)
+    with pytest.raises(m.MeasureError):
+        cd.cclk_rises("x = 1\n")
+    with pytest.raises(m.MeasureError):
+        cd.cclk_rises("cclk history\nTime or Step\ndi0\n1e-9 0s\n")
+
+
+def test_check_log_reversals_judged_by_clock_edges():
     import io
     import chandeck as cd
     log = io.StringIO()
-    short = "a\nError: time reversal (1.23e-06->1.229993878e-06) in Icarus Shim VPI!\nts0 = 1\n"
-    cd.check_log("run", short, log)                       # 6 ps: logged, passes
-    assert "time reversal" in log.getvalue()
-    with pytest.raises(m.MeasureError):                   # 1 ns back: fails
-        cd.check_log("run", "Error: time reversal (2e-06->1.999e-06) in Icarus Shim VPI!\n", log)
-    with pytest.raises(m.MeasureError):                   # forward 'reversal' is garbled: fails
-        cd.check_log("run", "Error: time reversal (1e-06->1.5e-06) in Icarus Shim VPI!\n", log)
-    with pytest.raises(m.MeasureError):                   # any other error fails
-        cd.check_log("run", short + "Error: measure code3 failed\n", log)
+    # long (328 ps) and short (6 ps), neither holding a rise (1418, 1422 ns): logged, pass
+    cd.check_log("run", "a\n" + reversal(1.421671e-6, 1.421343e-6) + HISTORY, log)
+    cd.check_log("run", reversal(1.421006e-6, 1.421e-6) + HISTORY, log)
+    assert log.getvalue().count("no CCLK edge inside") == 2
+    # short ones across a rise fail: 6 ps across 1230 ns, 100 ps across 1422 ns
+    with pytest.raises(m.MeasureError, match="CCLK edge"):
+        cd.check_log("run", reversal(1.23e-6, 1.229993878e-6) + HISTORY, log)
+    with pytest.raises(m.MeasureError, match="CCLK edge"):
+        cd.check_log("run", reversal(1.42205e-6, 1.42195e-6) + HISTORY, log)
+    # a long one across a rise fails; a 1 ns one between rises passes, across a fall too
+    with pytest.raises(m.MeasureError, match="CCLK edge"):
+        cd.check_log("run", reversal(1.0035e-6, 1.0015e-6) + HISTORY, log)
+    cd.check_log("run", reversal(1.9995e-6, 1.9985e-6) + HISTORY, log)
+    # the logic stopped on a rise, or the new time is on it: fails
+    with pytest.raises(m.MeasureError, match="CCLK edge"):
+        cd.check_log("run", reversal(1.422e-6, 1.421671e-6) + HISTORY, log)
+    with pytest.raises(m.MeasureError, match="CCLK edge"):
+        cd.check_log("run", reversal(1.4223e-6, 1.422e-6) + HISTORY, log)
+
+
+def test_check_log_garbled_unjudged_and_other_errors_fail():
+    import io
+    import chandeck as cd
+    log = io.StringIO()
+    for bad in ("Error: time reversal (1e-06->abc) in Icarus Shim VPI!\n",
+                "Error: time reversal (1e-06 -> 0.9e-06) in Icarus Shim VPI!\n",
+                "Error: time reversal in Icarus Shim VPI!\n",
+                reversal(1.0e-6, 1.5e-6),                 # goes forward
+                reversal(1.0e-6, 1.0e-6)):                # goes nowhere
+        with pytest.raises(m.MeasureError):
+            cd.check_log("run", "x = 1\n" + bad + HISTORY, log)
+    with pytest.raises(m.MeasureError, match="history"):   # no clock history to judge by
+        cd.check_log("run", reversal(1.421006e-6, 1.421e-6), log)
+    with pytest.raises(m.MeasureError):
+        cd.check_log("run", reversal(1.421006e-6, 1.421e-6) + HISTORY
+                     + "Error: measure code3 failed\n", log)
+    with pytest.raises(m.MeasureError):
+        cd.check_log("run", "Timestep too small\n", log)
 
 
 def test_first_rise_known_already_never_and_garbled():

@@ -1,0 +1,405 @@
+Corner crossings
+================
+
+CI judges every row at four corners (tt, ss_cold, ss_hot and ff_hot). Each of them moves
+process, supply, temperature and the passives together, in the direction that hurts one group
+of blocks most. The specification's ranges (1.62 to 1.98 V and -40 to 85 C, with the PDK's
+process and passive corners) also allow the combinations in between, the crossings: fast devices
+at the low supply, fast devices in the cold, one device type slow and the other fast, and
+passives that run against the transistors. A block can break at a crossing where none of the
+four corners shows it, so before the corners count as closed we run each block's shortest
+testbench once at every crossing. This is done outside CI by ``make crossings``.
+
+Every figure in this document is from the schematic with estimated wire loads (``signoff sim``
+on ``benches/crossings.toml``). None is from the model or from an extracted layout.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Res, cap
+     - What it stresses
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - CI's own slow, cold corner. It is run again here because the trip sweep, the follower
+       sweep and the ramp testbench are not part of CI.
+   * - ff_hot_lv
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+     - ff_hot at the low supply: the delay line's slow end, with the largest floor current and
+       the smallest swing.
+   * - ff_cold_hv
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+     - ff_hot in the cold: the fastest edges and the ramp buffer's highest unity-gain frequency.
+   * - sf_cold, sf_hot
+     - sf
+     - 1.62 V
+     - -40 C, 85 C
+     - nominal
+     - Slow NMOS under fast PMOS: the NMOS mirrors need more gate voltage while the PMOS pairs'
+       sources sit lower, so the pairs' drains get the least room.
+   * - fs_cold, fs_hot
+     - fs
+     - 1.62 V
+     - -40 C, 85 C
+     - nominal
+     - Fast NMOS under slow PMOS: the PMOS tails and ramp legs need the most room.
+   * - ff_passive_high
+     - ff
+     - 1.62 V
+     - -40 C
+     - high
+     - The lowest bias current into the largest ramp capacitor, so a slow ramp for its trim
+       code, with fast devices everywhere else.
+   * - ss_passive_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+     - A large bias current through slow, cold devices at the low supply, so the least headroom
+       for the comparator and buffer tails.
+
+Every bias current in the channel (ramp legs, comparator and buffer tails, the delay line's
+floor) is a copy of the beta multiplier's, so we chose the supply and temperature of the two
+passive corners from its output current (``iout_ua`` of the bias testbench, with ``--at
+temp=85`` for 85 C). Fast devices with high passives give 3.29 uA at -40 C and 4.40 uA at 85 C,
+against 5.0 uA at tt, so the cold end is where their ramp is slowest. It still runs faster than
+at ss_cold (741 against 675 mV at the last count with code 63), where slow devices and high
+passives give 3.08 uA. Slow devices with low passives give 4.81 uA at -40 C, 1.56 times
+ss_cold's 3.08 uA through equally slow devices. At 85 C the current is higher (6.35 uA), but
+the thresholds are lower and the comparator keeps 95.6 % of its tail current at the top of the
+range, against 68.7 % at -40 C (trip sweep with ``--at temp=85``). Both keep the low supply,
+where the PMOS stacks under VDD (comparator and buffer tails, ramp legs) have the least room.
+
+Results
+-------
+
+The table gives each figure at each crossing, with the limit it is held to. A limit in bold
+comes from a locked row of the specification. The others are the design intent, where no
+locked row names the figure: the comparator's trip error is held to 9 mV, the whole systematic
+shift that the span budget allows at each end, and both tail currents to the review's 90 % (R1).
+Misses are marked. The ramp rows use trim code 63 (the fastest ramp) for the start and the
+reachable end, and code 0 (the slowest) for the lowest end, so the trim range must straddle the
+0.54 to 0.55 V target at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure (testbench)
+     - Limit
+     - ss_cold
+     - ff_hot_lv
+     - ff_cold_hv
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
+     - ff_passive_high
+     - ss_passive_low
+   * - Stage delay, fast end, ps (vcdl)
+     - **<= 500**
+     - 356
+     - 236
+     - 191
+     - 298
+     - 273
+     - 298
+     - 299
+     - 257
+     - 337
+   * - Stage delay, slow end, ps (vcdl)
+     - **>= 1000**
+     - 2625
+     - 1019
+     - 1572
+     - 1930
+     - 1175
+     - 2048
+     - 1390
+     - 2216
+     - 1778
+   * - Bandwidth to hold, MHz (bandwidth)
+     - **>= 600**
+     - 1120
+     - 1499
+     - 2330
+     - 1610
+     - 1367
+     - 1399
+     - 1181
+     - 1376
+     - 1553
+   * - Comparator trip error, 0.10-0.55 V, mV (trip_sweep)
+     - <= 9
+     - 1.1
+     - 1.5
+     - 1.7
+     - 1.7
+     - 0.9
+     - 1.3
+     - 1.3
+     - 1.9
+     - 1.3
+   * - Comparator current at 0.55 V, % of that at 0.10 V (trip_sweep)
+     - >= 90
+     - 82.5 missed
+     - 98.3
+     - 99.2
+     - 70.0 missed
+     - 96.7
+     - 95.7
+     - 98.7
+     - 97.0
+     - 68.7 missed
+   * - Buffer phase margin, deg (rampbuf)
+     - **>= 60**
+     - 81.7
+     - 81.0
+     - 80.1
+     - 81.3
+     - 81.9
+     - 80.7
+     - 81.4
+     - 82.4
+     - 79.4
+   * - Buffer gain margin, dB (rampbuf)
+     - **>= 10**
+     - 28.7
+     - 27.6
+     - 25.6
+     - 28.7
+     - 29.4
+     - 27.7
+     - 28.4
+     - 29.4
+     - 26.8
+   * - Buffer tail current, least % of its largest (follower_sweep)
+     - >= 90
+     - 93.8
+     - 96.1
+     - 95.4
+     - 93.8
+     - 95.8
+     - 94.4
+     - 96.1
+     - 94.5
+     - 93.8
+   * - Buffer follower error, largest, mV (follower_sweep)
+     - none
+     - 0.07
+     - 0.12
+     - 0.09
+     - 0.06
+     - 0.09
+     - 0.09
+     - 0.13
+     - 0.10
+     - 0.06
+   * - Ramp start, 10-bit, code 63, mV (ramp)
+     - <= 110
+     - 99.9
+     - 99.9
+     - 99.8
+     - 99.9
+     - 99.9
+     - 99.9
+     - 99.9
+     - 99.9
+     - 99.9
+   * - Ramp end, 10-bit, code 63, mV (ramp)
+     - >= 540
+     - 675
+     - 1394
+     - 1410
+     - 902
+     - 1160
+     - 946
+     - 1174
+     - 741
+     - 1046
+   * - Ramp start, 8-bit, code 63, mV (ramp)
+     - <= 110
+     - 99.9
+     - 99.9
+     - 99.8
+     - 99.9
+     - 99.9
+     - 99.9
+     - 99.9
+     - 99.9
+     - 99.9
+   * - Ramp end, 8-bit, code 63, mV (ramp)
+     - >= 540
+     - 649
+     - 1429
+     - 1372
+     - 870
+     - 1118
+     - 917
+     - 1133
+     - 713
+     - 983
+   * - Ramp end, 10-bit, code 0, mV (ramp)
+     - <= 550
+     - 217
+     - 409
+     - 368
+     - 264
+     - 318
+     - 273
+     - 322
+     - 231
+     - 316
+   * - Bias start-up, us (bias)
+     - **<= 10**
+     - 0.58
+     - 0.99
+     - 0.15
+     - 0.55
+     - 0.58
+     - 0.44
+     - 1.06
+     - 0.40
+     - 0.59
+   * - Bias output current, uA (bias)
+     - none
+     - 3.08
+     - 6.78
+     - 5.75
+     - 3.96
+     - 5.29
+     - 4.03
+     - 5.33
+     - 3.29
+     - 4.81
+
+Every locked row holds at every crossing, and so does the stretch bandwidth of 1 GHz (1120 MHz
+at worst, ss_cold). Every block works at every crossing: the delay line carries its pulse at
+both ends of the control window, the comparator trips at every level from 0.10 to 0.55 V, the
+buffer stays stable at both ends of the ramp, the ramp reaches past 0.54 V in both modes, and
+the bias starts from every start case.
+
+These figures ran on commit 00d5b05, and ``cells/`` had no uncommitted change at the time.
+
+Misses and close margins
+------------------------
+
+**Comparator current at the top of the range** (ss_cold 82.5 %, sf_cold 70.0 %, ss_passive_low
+68.7 %, against 90 %). As the input nears 0.55 V the pair's common source rises towards VDD and
+the tail device runs out of room, so the comparator's current falls. The comparator's n-well on
+VDD costs about 30 mV of this headroom. The fall is steepest where slow, cold devices carry a
+large bias current (ss_passive_low: 16.6 uA at 0.10 V, 11.4 uA at 0.55 V) and where a slow NMOS
+mirror sits under a fast PMOS pair (sf_cold: 13.6 uA to 9.5 uA). Note that the current left at
+0.55 V is still above ss_cold's 8.5 uA at both crossings, and the trip error stays below 2 mV,
+so the comparator still trips correctly. What the lost current costs is speed at the top of the
+span, where the tail must follow a rising sample (the ghost and span rows). The comparator is
+not changed here, because it is being reworked separately.
+
+**Delay line slow end at ff_hot_lv** (1019 ps against at least 1000 ps). This is met, with a
+margin of 2 %. At the slow end the stage current is the floor current alone, a copy of the bias
+current, which is largest at ff, 85 C with low poly. The low supply then shortens the swing that
+each stage must make, so this crossing is faster than ff_hot itself (1271 ps).
+
+RUN-phase sweep at the slow and fast corners
+--------------------------------------------
+
+The synchroniser and gate in front of the delay line must pass only whole WCLK pulses, whatever
+the phase of RUN's fall. ``make runphase`` sweeps RUN's fall from -300 to +300 ps around a
+rising and a falling WCLK edge in 20 ps steps (62 transients of the whole line with its 16
+cells) and prints the shortest pulse on node 0, the number of cells left near VCLR once the line
+has run out, and how many WCLK pulses entered the line after RUN fell. The testbench clocks the
+line at T = 4.4 ns (VCTRL = 1.4 V) at every corner, so a runt is any pulse shorter than
+T/2 - 50 ps = 2150 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot
+   * - Shortest pulse on node 0 (runt_min_ps), ps
+     - >= 2150
+     - 2225
+     - 2175
+   * - Shortest pulse at the gate's output (gclk_min_ps), ps
+     - none
+     - 2200
+     - 2175
+   * - Cells left within 50 mV of VCLR (near_vclr_max)
+     - 0
+     - 0
+     - 0
+   * - Pulses after RUN fell (stop_edges_min, stop_edges_max)
+     - none
+     - 1, 2
+     - 1, 2
+
+No runt reaches the line and no cell is left cleared without a window at either corner. The
+count of pulses after RUN's fall changes at two phases. Near the falling edge it changes where
+the synchroniser's first flop samples RUN (about 110 ps before the edge at ss_cold, 30 ps at
+ff_hot), which gives the stop latency of whole periods that the design intends. Near the rising
+edge it changes where the gate's output rises (about 210 ps after WCLK at ss_cold, 130 ps at
+ff_hot), because a pulse that started before RUN fell is not counted. The sweep at tt is
+recorded with the design review's R3 row. The review asks for 5 ps steps; the testbench keeps
+20 ps because each transient takes 30 to 40 s.
+
+Headroom sweeps at ss_cold
+--------------------------
+
+``make sweeps`` runs the comparator's trip sweep and the buffer's follower sweep at ss_cold
+(1.62 V, -40 C), each over inputs from 0.10 to 0.55 V. The comparator is being reworked, so
+these figures record the comparator of commit 00d5b05. The target reruns both in under a
+minute, and ``make sweeps SWEEP_CORNERS="ss_cold sf_cold"`` adds corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Intent
+     - ss_cold
+   * - Comparator trip error, largest over 0.10-0.55 V (trip_err_max_mv)
+     - <= 9 mV
+     - 1.1 mV
+   * - Comparator current at 0.55 V, % of that at 0.10 V (tail_min_pct)
+     - >= 90 %
+     - 82.5 %, missed (10.3 uA at 0.10 V, 8.5 uA at 0.55 V)
+   * - Buffer follower error, largest (follower_err_max_mv)
+     - none
+     - 0.066 mV
+   * - Buffer follower error, spread over the range (follower_err_span_mv)
+     - none
+     - 0.045 mV
+   * - Buffer tail current, least % of its largest (tail_min_pct)
+     - >= 90 %
+     - 93.8 % (2.87 uA at 0.10 V, 2.69 uA at 0.55 V)
+
+Running them
+------------
+
+``make crossings`` runs every testbench of the table at every crossing, two at a time, each
+into its own folder under ``build/outside_ci/crossings``, then prints the judged rows. It ends
+with an error while any row is missed. On this machine it took 14 minutes of wall time and 28
+minutes of CPU time. ``CROSSING_CORNERS`` and ``CROSSING_BENCHES`` narrow it, for example
+``make crossings CROSSING_CORNERS=sf_cold CROSSING_BENCHES=trip_sweep``.
+
+``make sweeps`` and ``make runphase`` hold their figures to the limits given above, as rows of
+``benches/outside_ci.toml``, and end with an error on a miss. ``make runphase`` runs ss_cold,
+ff_hot and tt, two at a time, into ``build/outside_ci/runphase``, and ``RUNPHASE_CORNERS``
+picks among them. Run alone, ss_cold took 38.5 minutes of wall time (37.8 minutes of CPU time)
+and ff_hot 36.7 minutes (36.7 minutes of CPU time).

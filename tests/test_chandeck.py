@@ -1,0 +1,109 @@
+"""CCLK as the logic sees it: a d_cosim module that prints its clock input's rising
+edges, clocked by channel_deck's own CCLK source, with coarse solver steps."""
+import bisect
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import chandeck as cd  # noqa: E402
+
+ECHO = """`timescale 1ps/1ps
+module cclk_echo (input wire [0:0] din, output wire [0:0] dout);
+    assign dout = din;
+    always @(posedge din[0]) $display("CCLK rise seen at %0t ps", $time);
+endmodule
+"""
+
+
+def test_cclk_history_on_the_grid_and_seen_no_later(tmp_path):
+    for tool in ("iverilog", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on this machine"
+    (tmp_path / "cclk_echo.sv").write_text(ECHO)
+    vvp = tmp_path / "cclk_echo.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "cclk_echo", "-o", str(vvp),
+                    str(tmp_path / "cclk_echo.sv")], check=True)
+    lines, clock_file = cd.cclk_source("cclk.txt", 400.0)
+    (tmp_path / "cclk.txt").write_text(clock_file)
+    # a slow RC on the logic's output keeps the solver's steps near 1 ns, as in a
+    # conversion
+    deck = tmp_path / "cclk.sp"
+    deck.write_text(f"""CCLK as the logic sees it
+{lines}
+actrl [di0] [do0] cclk_echo
+.model cclk_echo d_cosim simulation="ivlng" delay=300p sim_args=["{vvp}"]
+aout [do0] [q] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high=1.8 t_rise=100p t_fall=100p
+Rq q qc 1k
+Cq qc 0 1p
+.control
+set num_threads=1
+tran 1n 400n
+wrdata cclk_times.txt v(qc)
+echo "{cd.CCLK_HISTORY}"
+eprint di0
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    rises = cd.cclk_rises(run.stdout)
+    assert len(rises) == 100
+    for n, e in enumerate(rises):
+        assert abs(e - (2.0 + n * cd.CCLK_NS) * 1e-9) < 1e-15
+
+    # the logic takes each rise at the solver's last accepted time before it, never later
+    times = [float(line.split()[0]) for line in open(tmp_path / "cclk_times.txt") if line.strip()]
+    seen = [int(t) * 1e-12 for t in re.findall(r"CCLK rise seen at (\d+) ps", run.stdout)]
+    assert len(seen) == len(rises)
+    for e, s in zip(rises, seen):
+        before = times[bisect.bisect_right(times, e) - 1]
+        assert before - 1e-12 <= s <= e + 1e-12
+
+
+def write_record(path, t_ns, ramp, comps):
+    # wrdata's layout: time and value for each vector in turn
+    with open(path, "w") as f:
+        for i, t in enumerate(t_ns):
+            row = [t * 1e-9, ramp[i]]
+            for c in comps:
+                row += [t * 1e-9, c[i]]
+            f.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+
+
+def test_bench_trips_states_and_margins(tmp_path, monkeypatch):
+    import io
+    import pytest
+    import cwmeas as m
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    t = [100.0 + k for k in range(0, 1100, 10)]           # release at 100 ns, 256 counts
+    ramp = [0.1 + (x - 100.0) * 0.45 / 1024 for x in t]
+    comps = []
+    for k in range(16):
+        if k == 0:
+            comps.append([1.8] * len(t))                     # already high: reads 0
+        elif k == 1:
+            comps.append([0.0] * len(t))                     # never fires: full scale
+        else:
+            rise = 150.0 + 40 * k
+            comps.append([1.8 if x >= rise else 0.0 for x in t])
+    write_record(tmp_path / "run_trips.txt", t, ramp, comps)
+    trips, states = cd.bench_trips("run", str(tmp_path), 100.0, 256, 0.1, 0.55, io.StringIO())
+    assert states[0] == "high" and states[1] == "never"
+    assert states[2:] == ["fired"] * 14
+    assert trips[0] == pytest.approx(0.099) and trips[1] == pytest.approx(0.551)
+    # a fired cell: the ramp where its output crosses VDD/2, halfway between two points
+    assert trips[2] == pytest.approx(0.1 + 125 * 0.45 / 1024)      # crossing at 225 ns
+    assert m.ends_margin_mv(trips[:8], trips[8:], 0.1, 0.55) == pytest.approx(-1.0)
+
+    (tmp_path / "bad_trips.txt").write_text("0 0.1 0 x\n")
+    with pytest.raises(m.MeasureError):
+        cd.bench_trips("bad", str(tmp_path), 100.0, 256, 0.1, 0.55, io.StringIO())
+    (tmp_path / "short_trips.txt").write_text("0 0.1 0 0\n1e-9 0.1 1e-9 0\n")
+    with pytest.raises(m.MeasureError):
+        cd.bench_trips("short", str(tmp_path), 100.0, 256, 0.1, 0.55, io.StringIO())
+    with pytest.raises(m.MeasureError):
+        cd.bench_trips("missing", str(tmp_path), 100.0, 256, 0.1, 0.55, io.StringIO())

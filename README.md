@@ -10,6 +10,12 @@ directly against one shared ramp while a 10-bit Gray counter (or 8-bit, with a 4
 faster ramp) runs at a 250 MHz count clock, and each cell's code latch takes the count at
 its comparator's first edge. The main concern is low noise on the stored sample.
 
+The array has two modes, set by the logic's BUSY. While the line records (BUSY low) the ramp
+line is parked at VDD and each comparator is a boosted source follower of its hold node, so
+the node that senses the sample follows it within ~0.2 ns and a sample stops moving once its
+window closes. On CONV the logic raises BUSY, waits 128 counts (512 ns) while the ramp line
+returns to its 0.1 V start and the comparators settle, and then releases the ramp.
+
 Everything analog is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1
 and res_generic_po; the conversion logic is synthesisable SystemVerilog.
 
@@ -18,18 +24,21 @@ and res_generic_po; the conversion logic is synthesisable SystemVerilog.
 ```
  IN o--+------------- input line (16 taps) -------------------+
        |                     |                                 |
-   cw_term 50 ohm     cw_sample x16: TG write switch + half-size dummies,
+   cw_term 50 ohm     cw_sample x16: TG write switch + dummies,
        |                     |        clear switch to VCLR, 100 fF MIM
  VCM o-+                     | hold<k>
                       cw_comp x16: 5T OTA (PMOS pair in its own well), balanced
-                             |        first stage, inverters -> comp<k>
+                             |        first stage, inverters -> comp<k>;
+                             |        busy low: tail boost on, mirror diode clamped
+ busy o--(logic's BUSY)------+------> cw_rampbuf: busy low parks the ramp line at VDD
  VCLR o--- clear switches; poly divider x 4/13 -> ramp start (0.1 V)
  WCLK o--[2-flop sync of RUN on WCLK fall]--[gate]--> cw_vcdl: 16 starved stages
  RUN  o--^                         VCTRL o--(V-to-I, floor current)--^  -> win/winb/clr<k>
  cw_bias: beta multiplier + start-up -> vbp, vbn, vbpc
  cw_ramp: cascoded PMOS legs Iu x (16 + trim<5:0>) (x4 in 8-bit mode) into 8 pF MIM,
           current dumped during reset -> cw_rampbuf (two-stage Miller follower) -> ramp line
- CCLK (250 MHz) -> cw_ctrl (rtl/): Gray counter, 16 code latches, sequencing, trim, read
+ CCLK (250 MHz) -> cw_ctrl (rtl/): Gray counter, 16 code latches, sequencing (with the
+                  wake-up before each release), trim, read
 ```
 
 Blocks, one a file: `cells/cw_term.spice`, `cw_sample`, `cw_comp`, `cw_array` (16 cells and
