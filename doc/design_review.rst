@@ -258,7 +258,7 @@ change went to one reviewer with only the specification and the changed plan.
      - Recording mode at ss_cold, 1.62 V, top of the span: the boosted tail of a 0.525 V
        sample sits within ~0.1 V of VDD, the boost leaves saturation and the follower slows.
      - medium
-     - Confirmed: the hold bench reads 1.41 LSB at ss_cold (0.38 at tt). Not mended; the row
+     - Confirmed: the hold bench reads 1.39 LSB at ss_cold (0.36 at tt; CI). Not mended; the row
        stays pending at that corner with its figure.
      - hold bench (CI, every corner).
    * - P4

@@ -47,65 +47,123 @@ an end dummy each side), `cw_vcdl` (with `cw_vsync`, `cw_dstage`, `cw_tap`), `cw
 
 ## Results
 
-Every figure below is from the schematic (every block on transistors, estimated wire
-loads), from `signoff run signoff/cuewave.toml` at the commit that added this table
-(worst corner over tt, ss_cold, ss_hot and ff_hot unless a row names fewer); nothing here
-is from the model or from an extracted layout yet. CI's own run leaves the same table in
-`build/signoff/cuewave/spec/table.md`.
+The table is CI's own, from `.ci/run` in a clean clone with an empty HOME at the commit
+that added it (`build/signoff/cuewave/spec/table.md` and `build/signoff/cw_array/spec/table.md`
+in every run). Benches that hold cw_array simulate the drawn array, extracted
+(capacitance only): bandwidth, offset, capture with its ghost figure, span, and the array's
+own row. The other blocks are schematic with estimated wire loads, and so are the one-cell
+hold bench and the noise bench's comparator and buffer. Nothing here is from the model,
+which is not built yet. Worst corner over tt, ss_cold, ss_hot and ff_hot unless the row
+names fewer.
 
-| row | figure | limit | corners | result |
-|---|---|---|---|---|
-| delay line, fast end (vcdl_fast_end) | 356 ps (ss_cold) | <= 500 ps | all | met |
-| delay line, slow end (vcdl_slow_end) | 1271 ps (ff_hot) | >= 1000 ps | all | met |
-| bandwidth, 50 ohm source to hold | 1000 MHz (ss_hot) | >= 600 MHz (stretch 1000) | all | met on the schematic; extracted: pending (array not drawn) |
-| input-referred noise (estimate: .noise + sampled track noise) | 459 uV rms (ff_hot) | <= 600 uV | tt, ss_hot, ff_hot | met |
-| offset sigma over 16 cells, 10 mismatch samples | 6.99 mV (worst sample) | <= 8 mV | tt | met on the schematic; extracted: pending |
-| ramp INL (model) | none | <= 3 LSB (stretch 1) | all | pending: the model is not built |
-| power while converting | 0.80 mW | <= 2 mW | tt | met |
-| capture, typical (8-bit, logic in d_cosim) | 1.13 % | <= 5 % | tt | met |
-| capture, every corner | 4.40 % (ss_cold) | <= 10 % | all | met |
-| ramp buffer phase margin | 81.1 deg (ff_hot) | >= 60 deg | all | met |
-| ramp buffer gain margin | 26.3 dB (ff_hot) | >= 10 dB | all | met |
-| bias start-up | 0.64 us (ss_hot) | <= 10 us | all | met |
-| model gain against transistors | none | <= 1 % | all | pending: the model is not built |
-| logic bench and reset test | 0 failures | 0 | once | met |
-| flow setup slack (slow, fast, 5 % derate) | 0.196 ns | >= 0 | once | met |
-| flow hold slack | 0.101 ns | >= 0 | once | met |
-| flow routing, DRC and antenna violations | 0 | 0 | once | met |
-| ghost (project's row) | 2.91 LSB (ss_hot) | <= 1 LSB (10-bit) | all | unmet, pending |
-| span margin (project's row) | 12.1 mV at tt; -0.05 mV at ss_cold; top cells at full scale at ss_hot | >= 5 mV | all | unmet, pending |
+| row | limit | worst figure (corner) | status in CI |
+|---|---|---|---|
+| delay per stage at the fast end of the control range (schematic with estimated wire loads) | at most 500 ps | 356.46 ps (ss_cold) | met on the schematic |
+| delay per stage at the slow end of the control range (schematic with estimated wire loads) | at least 1000 ps | 1270.8 ps (ff_hot) | met on the schematic |
+| -3 dB bandwidth from a 50 ohm source to the held sample, worst input level (extracted array) | at least 600 MHz | 922.15 MHz (ss_hot) | met on the schematic |
+| stretch: bandwidth of at least 1 GHz | at least 1000 MHz | 922.15 MHz (ss_hot) | missed on the schematic (stretch) |
+| input-referred noise of a held sample through ramp buffer and comparator: .noise estimate plus kT/C | at most 600 uV rms | 451.08 uV rms (ff_hot) | met on the schematic |
+| cell-to-cell offset sigma over the 16 cells before pedestal subtraction, each mismatch sample (extracted array) | at most 8 mV | none | not measured |
+| ramp INL over the 0.45 V range at 10 bits, on the model fed by this corner's block simulations | at most 3 LSB | none | not measured |
+| stretch: ramp INL of at most 1 LSB | at most 1 LSB | none | not measured (stretch) |
+| supply power while converting, transistors, without termination and logic | at most 2 mW | 0.8361 mW (tt) | met on the schematic |
+| a fast edge captured by the 16 cells and converted with the ramp at 256 counts: step amplitude error | at most 5 % | 7.8591 % (tt) | missed on the schematic |
+| the same capture at every corner | at most 10 % | none | not measured |
+| ramp buffer loop, loaded by the 16 comparators and the ramp line | at least 60 deg | 81.048 deg (ff_hot) | met on the schematic |
+| ramp buffer loop, loaded by the 16 comparators and the ramp line | at least 10 dB | 26.299 dB (ff_hot) | met on the schematic |
+| beta-multiplier reference: worst time to 95% of its final current over its start cases | at most 10 us | 0.63529 us (ss_hot) | met on the schematic |
+| input-to-code gain of the model against the transistors at the same corner | at most 1 % | none | not measured |
+| self-checking bench around the model, and the reset test in Icarus that fails on any unknown output | at most 0  | 0 (tt) | met |
+| worst setup slack at the flow's slow and fast corners with a 5% derate | at least 0 ns | -0.22764 ns (tt) | missed |
+| worst hold slack at the flow's slow and fast corners with a 5% derate | at least 0 ns | 0.10927 ns (tt) | met |
+| routing, design-rule and antenna violations after the kit's stock flow | at most 0  | 0 (tt) | met |
+| a sample written while the input slews at 0.6 mV/ps moves by at most one 10-bit LSB from 0.2 to 5 ns after its window closes, both slopes (one cell, schematic) | at most 1 LSB | 1.3888 LSB (ss_cold) | missed on the schematic |
+| clear-before-write: what a cell holds after a full-scale frame and after a zero frame differs by at most one 10-bit LSB | at most 1 LSB | none | not measured |
+| 0.125 and 0.525 V samples trip at least 5 mV inside the ramp's ends, every cell, WCLK duty 45/50/55 % (R2, R9, R11) | at least 5 mV | none | not measured |
+| 0.125 and 0.525 V samples trip inside the ramp's ends, every cell of every mismatch sample: no code 0 or full scale | at least 0 mV | none | not measured |
+| cw_array (signoff/cw_array.toml): held sample less the input it was written from, when the ramp reaches it, at 0.125 and 0.525 V, worst cell (extracted array) | at most 9 mV | 3.4168 mV (ff_hot) | met; DRC, LVS and extraction pass |
 
-What is not met or not built stands in `signoff/pending` with its reason.
+signoff marks a row "on the schematic" while any block of its bench is schematic; the rows
+of cw_array (bandwidth, offset, capture, ghost, span) ran on the extracted array, with the
+termination, line, bias, ramp and buffer still schematic.
+
+
+What is not met, not measured or not built stands in `signoff/pending` with its reason and
+best figure. Several rows that the first cut met at a 12 ns write clock on the schematic are
+now missed or not measured at the product's clock on the drawn array: the capture at tt
+(7.9 % against 5 %), and capture, ghost and span at the corners where their runs stopped.
+The causes are listed there, and they are the next work.
+
+### The array
+
+![cw_array layout](doc/plots/cw_array_layout.png)
+
+`layout/cw_array.tcl` draws the array in Magic from the kit's device generators (`make
+layout`; the picture is `make layout_plot`): 18 identical cells, 16 um by 58 um, in one
+orientation, the two end cells as dummies. Each comparator's pair and mirror are
+common-centroid (A A B B B B A A) with a dummy finger at each end, the hold node runs from
+the switches through the MIM's top plate to the pair with no window or clear line across
+it, and every cell has its well and substrate taps. `signoff/cw_array.toml` checks DRC, LVS
+and extraction and holds one row on the array alone, the held sample's error when the ramp
+reaches it.
+
+### Bench minutes in CI
+
+Each run is one ngspice thread; the figures are each run's span from its folder's files, in
+the clean-clone run above, with the machine partly shared by other simulations, so they are
+upper bounds of CPU time. They are far over the budget of 150 CPU-minutes and 30 minutes on
+8 cores (listed in `signoff/pending`): the offset bench's ten mismatch samples, each three
+whole-channel conversions at the product's clock, and the capture and span benches at four
+corners make up nine tenths.
+
+| bench | runs | minutes |
+|---|---|---|
+| bandwidth | 4 | 1.0 |
+| bias | 4 | 0.3 |
+| capture | 4 | 56.8 |
+| flow | 1 | 12.4 |
+| hold | 4 | 5.3 |
+| logic | 1 | 0.6 |
+| noise | 3 | 12.0 |
+| offset | 10 | 212.4 |
+| power | 1 | 12.1 |
+| rampbuf | 4 | 0.5 |
+| span | 4 | 82.8 |
+| vcdl | 4 | 4.1 |
+| all of cuewave.toml | | 400.3 |
 
 ![capture at tt](doc/plots/capture_tt.png)
 
 The captured edge at typical (`doc/plots/capture_tt.png`, drawn by `scripts/plot_capture.py`
-from the capture bench's `capture.json` of the same signoff run; schematic): a 0.3 V step
-with a 100 ps edge through 50 ohm, placed between cells 7 and 8 of the last frame, read as
-8-bit codes less the pedestal run's codes. Cells within 1.5 ns of the edge are left out of
-the step figure (design review R10).
+from the capture bench's `capture.json` of the CI run above; extracted array, the line at
+496 ps a stage): a 0.3 V step with a 100 ps edge through 50 ohm, placed between cells 7 and 8
+of the last frame, read as 8-bit codes less the pedestal run's codes. Cells within 1.5 ns of
+the edge are left out of the step figure (design review R10). The step reads 7.9 % low
+there, a miss listed in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
-The tools come with the machine: ngspice 45 (with d_cosim), Icarus Verilog, the SKY130 kit
-in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the project's
-sign-off command, which the project needs and does not contain. Python packages:
-`python3 -m pip install numpy scipy pytest matplotlib`.
+The tools come with the machine: ngspice 45 (with d_cosim), Icarus Verilog, Magic, Netgen,
+KLayout's Python module in `$PYTHON_EXE`, the SKY130 kit in `$PDK_ROOT`,
+OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the project's sign-off command, which the
+project needs and does not contain. Both commands below install the Python packages they use
+(numpy, scipy, pytest, matplotlib) with `make setup`, and draw the array first.
 
-- The main job, the fast-edge capture at typical, printing the 16 codes and writing a
-  plot of the captured edge to `doc/plots/capture_tt.png`:
+- The main job, the fast-edge capture at typical, printing the 16 codes and writing a plot of
+  the captured edge to `doc/plots/capture_tt.png`:
 
       make capture
 
-- The tests, as CI runs them (the measurement code's tests, then `signoff run`, whole, on
-  every configuration in `signoff/`, then the pending list):
+- The tests, as CI runs them (the measurement code's tests, then `signoff run`, whole, on every
+  configuration in `signoff/`, then the pending list):
 
-      make check
+      bash .ci/run
 
-On this machine (8 cores) `.ci/run` took 42 minutes in a clean clone with an empty HOME,
-against an aim of 30: the whole-channel conversions of the capture and span benches at four
-corners and the ten 10-bit mismatch runs of the offset bench dominate. It ends SIGNOFF OPEN:
-everything that fails stands in `signoff/pending`.
+On this machine (8 cores) `.ci/run` took 1 h 17 min in a clean clone with an empty HOME, 321
+CPU-minutes of user time, against an aim of 30 minutes and 150 CPU-minutes (listed in
+`signoff/pending`). cw_array ended SIGNOFF PASS. cuewave ended SIGNOFF FAIL in that run
+because its pending list did not yet hold every row that failed there; the list now holds
+exactly those ten rows, so the same run ends SIGNOFF OPEN. No second whole run was made.
 
 `signoff run` ends with its verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, with its reason.
@@ -115,10 +173,11 @@ means that everything that failed stands in `signoff/pending`, with its reason.
 | folder | what |
 |---|---|
 | cells/ | the analog blocks, one subcircuit a file, sizes explained beside the devices |
-| benches/ | plain ngspice benches, one a row of the specification |
-| scripts/ | the command benches (capture, span), the noise sum, their measurement code |
+| benches/ | plain ngspice benches, one a row of the specification or of the project; the outside-CI configurations (crossings, sweeps, shift) |
+| scripts/ | the command benches (capture, span, offset and power), the noise sum, their measurement code, the plots |
+| layout/ | the array's Magic script (kit device generators) and its LVS netlist writer |
 | rtl/, tb/ | the logic, its d_cosim wrapper, its self-checking bench and reset test |
 | flow/ | the OpenROAD-flow-scripts configuration and the script that runs it |
 | signoff/ | the configuration, the locked limits, the pending list |
 | tests/ | tests of the measurement code; tests/faults/ the planted faults |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, crossings, plots |
