@@ -47,9 +47,9 @@ an end dummy each side), `cw_vcdl` (with `cw_vsync`, `cw_dstage`, `cw_tap`), `cw
 
 ## Results
 
-The table is CI's own, from `.ci/run` in a clean clone with an empty HOME at the commit
-that added it (`build/signoff/cuewave/spec/table.md` and `build/signoff/cw_array/spec/table.md`
-in every run). Benches that hold cw_array simulate the drawn array, extracted
+The table is CI's own, from `.ci/run` in a clean clone with an empty HOME of commit edee489,
+whose circuits, benches and scripts are the ones here (every run leaves the same tables in
+`build/signoff/cuewave/spec/table.md` and `build/signoff/cw_array/spec/table.md`). Benches that hold cw_array simulate the drawn array, extracted
 (capacitance only): bandwidth, offset, capture with its ghost figure, span, and the array's
 own row. The other blocks are schematic with estimated wire loads, and so are the one-cell
 hold bench and the noise bench's comparator and buffer. Nothing here is from the model,
