@@ -100,7 +100,7 @@ Benches and whole-channel runs
     window closed: 33 mV 1.5 ns after a 0.3 V step. Fix: the pair's well on VDD and a
     20 uA tail (12 mV at 1.5 ns, 3.6 mV at 3 ns); see the design review, S1. What is left
     shows in the ghost figure.
-26. **Top of the span at full scale.** With the ramp trimmed to end at 0.55 V, 0.525 V
+26. **Top of the span at full scale** (superseded: the trim now aims at 0.55 V and never past it, see 38). With the ramp trimmed to end at 0.55 V, 0.525 V
     samples tripped at 0.535-0.547 V (pedestal, buffer lag and comparator delay), past the
     last count in some cells. Fix: the trim aims the last count at 0.56 V, and the capture
     reads codes in LSB of the trimmed ramp's measured slope.
@@ -111,7 +111,7 @@ Benches and whole-channel runs
     saved. Fix: the node is saved.
 29. **Offset row not judged.** The row belongs to cw_array, which was hidden inside the
     listed cw_channel. Fix: the blocks are listed and cw_channel is included above them.
-30. **d_cosim time reversals.** The Icarus shim reports an error when ngspice rejects a step
+30. **d_cosim time reversals** (superseded: each reversal is now judged against the CCLK edges it spans). The Icarus shim reports an error when ngspice rejects a step
     after the logic advanced. Fix: reversals shorter than 0.1 ns (no clock edge fits) are
     logged; any longer one fails the run (tests/test_cwmeas.py).
 
