@@ -43,7 +43,7 @@ XI3N out o2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * tail then follows the hold as a source follower, with no mirror in its path. Two changes make
 * it follow a 0.6 mV/ps input and settle within 0.2 ns of the close: a boost source on the tail
 * and a clamp that holds the mirror's diode (d1) at VSS, where its slow pole can't move the
-* hold through M1's drain overlap (hold bench: 22 LSB of drift without them, < 1 LSB with them).
+* hold through M1's drain overlap (hold bench: 22 LSB of drift at tt without them, 0.36 with them; 1.39 at ss_cold).
 * busy high (converting): boost off, clamp off, the comparator as above.
 * Inverters: busy -> pk (high while parked) -> bz (low while parked); minimum size.
 XPA pk busy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
