@@ -113,7 +113,9 @@ module cw_ctrl #(
     //   S+1+WAKE;  arm2: the cycle before E0 = S+2+WAKE;  run: E0 .. E(N).
     logic       arm1, arm2; // the first ARM cycle and the one before release
     logic       waking;
-    logic [7:0] wake;       // wake-up cycles left
+    logic [3:0] wake_lo, wake_hi;   // wake-up count, in two halves
+    logic       wake_carry; // wake_lo is 15: the high half steps next
+    logic       wake_last;  // the wake-up's last cycle, count WAKE - 1
     logic       run;        // counting
     logic       at0, at1;   // count is 0, count is 1
     logic       at_last;    // count is N-1
@@ -131,20 +133,31 @@ module cw_ctrl #(
             arm1     <= 1'b0;
             arm2     <= 1'b0;
             waking   <= 1'b0;
-            wake     <= '0;
+            wake_lo  <= '0;
+            wake_hi  <= '0;
+            wake_carry <= 1'b0;
+            wake_last  <= 1'b0;
             run      <= 1'b0;
             ramp_rst <= 1'b1;
             mode8_q  <= 1'b0;
             trim_q   <= 6'd32;
         end else begin
             arm1 <= start;
-            arm2 <= waking && (wake == 8'd0);
+            // the wake-up counts up with its carry and its end flagged a cycle
+            // ahead, to keep an 8-bit carry chain off the 4 ns path
+            arm2 <= waking && wake_last;
             if (arm1) begin
-                waking <= 1'b1;
-                wake   <= 8'(WAKE - 1);
+                waking     <= 1'b1;
+                wake_lo    <= '0;
+                wake_hi    <= '0;
+                wake_carry <= 1'b0;
+                wake_last  <= (WAKE == 1);
             end else if (waking) begin
-                wake <= wake - 8'd1;
-                if (wake == 8'd0) waking <= 1'b0;
+                wake_lo    <= wake_lo + 4'd1;
+                if (wake_carry) wake_hi <= wake_hi + 4'd1;
+                wake_carry <= (wake_lo == 4'd14);
+                wake_last  <= ({wake_hi, wake_lo} == 8'(WAKE - 2));
+                if (wake_last) waking <= 1'b0;
             end
             if (start) begin
                 BUSY    <= 1'b1;

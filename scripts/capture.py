@@ -10,8 +10,8 @@ stop, one 8-bit conversion, read the 16 codes.
            mid-record (between cells 7 and 8 of the last frame, from the zero run).
 The zero run is the pedestal. step_error_pct: the step from cells sampled at least
 1.5 ns either side of the edge (R10), in LSB of the trimmed ramp's measured slope,
-against the step read at IN. ghost_lsb: the held samples of the full and zero runs at
-the start of the conversion, in 10-bit LSB, over the cells whose previous sample was
+against the step read at IN. ghost_lsb: the held samples of the full and zero runs as
+the ramp is released, in 10-bit LSB, over the cells whose previous sample was
 taken before t_sw and whose last one at least 1.5 ns after it. Writes capture.json in
 the run folder; exits non-zero, printing no figure, when anything can't be measured.
 """
@@ -49,7 +49,7 @@ class Record:
 def conversion(name, header, netlist, workdir, log, rec, code, vin_pwl):
     deck, files = cd.channel_deck(name, header, netlist, clock=rec.clock,
                                   t_stop_ns=rec.t_stop, vin_pwl=vin_pwl, code=code, mode8=True,
-                                  t_conv_ns=rec.t_conv, counts=256, hold_at_ns=rec.t_conv,
+                                  t_conv_ns=rec.t_conv, counts=256, hold_at_ns="release",
                                   tstep_ns=2.0)
     names = ([f"code{k}" for k in range(16)] + [f"hold{k}" for k in range(16)] + ["vin_end"]
              + cd.record_figures())

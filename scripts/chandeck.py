@@ -14,7 +14,7 @@ from cwmeas import MeasureError, read_figures
 
 VCM = 0.325          # termination return and clear reference, V
 CCLK_NS = 4.0        # 250 MHz count clock, rising at 2 ns + n 4 ns
-WAKE = 128           # counts of the logic's wake-up between CONV and the release (rtl/cw_ctrl.sv)
+WAKE = 128           # cw_ctrl's wake-up: BUSY rises WAKE + 2 counts before the release
 VVP = os.path.join("build", "rtl", "cw_ctrl_cosim.vvp")
 
 _REVERSAL = re.compile(r"Error: time reversal \(([-0-9.eE+]+)->([-0-9.eE+]+)\) in Icarus Shim VPI!")
@@ -77,11 +77,13 @@ def check_log(name, text_out, log):
     hold no clock edge.
 
     d_cosim's Icarus shim reports "time reversal (t_logic->t_new)" when ngspice rejects a
-    step after the logic has run on to t_logic; the logic does not go back. XSPICE hands
-    the logic every event up to the end of the step it tries, so a CCLK edge between
-    t_new and t_logic was clocked in a step that ngspice then threw away: such a reversal
-    fails the run, with the edges taken from the run's own CCLK history. Other reversals
-    are logged; a garbled reversal line fails."""
+    step after the logic has run on to t_logic; the logic does not go back. A CCLK edge
+    strictly between t_new and t_logic was clocked in a step that ngspice then threw
+    away: such a reversal fails the run, with the edges taken from the run's own CCLK
+    history. An edge at either end (within 1 ps, the shim's time grid) is a step that
+    ended on the clock event and was tried again shorter; what the rejected step made
+    could only reach the logic after that end, so such a reversal is logged with those
+    that hold no edge. A garbled reversal line fails."""
     rises = None
     for line in text_out.splitlines():
         if "time reversal" not in line:
@@ -94,13 +96,14 @@ def check_log(name, text_out, log):
             raise MeasureError(f"{name}: reversal that does not go back: {line.strip()!r}")
         if rises is None:
             rises = cclk_rises(text_out)
-        # 1 ps either side: the shim keeps time in whole picoseconds
-        inside = [e for e in rises if t_new - 1e-12 <= e <= t_logic + 1e-12]
+        inside = [e for e in rises if t_new + 1e-12 < e < t_logic - 1e-12]
         if inside:
             raise MeasureError(f"{name}: the logic was stepped back from {t_logic:.10g} to "
                                f"{t_new:.10g} s, across the CCLK edge at {inside[0]:.10g} s")
+        ends = [e for e in rises if abs(e - t_logic) <= 1e-12 or abs(e - t_new) <= 1e-12]
+        where = "a CCLK edge at its end" if ends else "no CCLK edge inside"
         log.write(f"{name}: logic time reversal {t_logic:.10g} -> {t_new:.10g} s "
-                  f"({(t_logic - t_new) * 1e12:.0f} ps), no CCLK edge inside\n")
+                  f"({(t_logic - t_new) * 1e12:.0f} ps), {where}\n")
     rest = _REVERSAL.sub("", text_out)
     for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN"):
         if bad in rest:
@@ -165,43 +168,16 @@ Rclr vclr0 vclr 10
 
 
 def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts):
-    """The ramp alone: bias, ramp and buffer, loaded by the array's 18 comparator
-    inputs (their holds parked above the span, so none fires) and the ramp line.
-    Prints ramp_start_v (one count after release) and ramp_end_v (last count)."""
-    bits = _levels("t", "trim", code, 6)
+    """The ramp in the whole channel with nothing written, the comparators' holds left
+    where the operating point puts them, busy raised WAKE + 2 counts before the release
+    as the logic does. Prints ramp_start_v (one count after release) and ramp_end_v (last
+    count). The whole channel rather than the ramp alone: the kit draws mismatch device
+    by device in netlist order, so in a mismatch sample only a deck that holds cw_channel
+    alone, as every whole-channel run does, has the channel's own ramp. The wake-up
+    counts too: with busy high from the start the ramp ended 6.9 mV lower (10-bit, code
+    18, tt, extracted array, the span bench's trim search)."""
     t_end = t_rel_ns + counts * CCLK_NS
-    return head(title, header, netlist) + f"""{bits}
-Vm8 m8s 0 {{{'vdd' if mode8 else '0'}}}
-Rm8 m8s mode8 1k
-* ramp reset released at t_rel with a 100 ps edge, from the logic's 1 kohm output
-Vrr rrs 0 pwl(0 {{vdd}} {t_rel_ns}n {{vdd}} {t_rel_ns + 0.1}n 0)
-Rrr rrs ramp_rst 1k
-XB vbp vbn vbpc vdd 0 cw_bias
-XR vbp vbpc vclr ramp_rst mode8 trim0 trim1 trim2 trim3 trim4 trim5 rampc vdd 0 cw_ramp
-Vbusy busys 0 {{vdd}}
-Rbusy busys busy 1k
-XF rampc ramp vbp busy vdd 0 cw_rampbuf
-Rw_ramp ramp ramp_a 20
-Cw_ramp ramp_a 0 60f
-Vpark park0 0 0.6
-Rpark park0 park 1k
-""" + "\n".join(f"XL{k} park ramp_a vbp busy lc{k} vdd 0 cw_comp" for k in range(18)) + f"""
-.control
-set num_threads=1
-save ramp_a
-tran 5n {t_end + 5}n
-meas tran ramp_start_v find v(ramp_a) at={t_rel_ns + CCLK_NS}n
-meas tran ramp_end_v find v(ramp_a) at={t_end}n
-.endc
-.end
-"""
-
-
-def channel_ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts):
-    """The ramp in the whole channel, nothing written: the figures of ramp_deck. The kit
-    draws mismatch device by device in netlist order, so in a mismatch sample only a deck
-    that holds cw_channel alone, as every whole-channel run does, has the channel's ramp."""
-    t_end = t_rel_ns + counts * CCLK_NS
+    t_busy = round(t_rel_ns - (WAKE + 2) * CCLK_NS, 4)
     return head(title, header, netlist) + f"""Vg gen 0 {2 * 0.6 - VCM}
 Rg gen in 50
 Vct vcts 0 1.0
@@ -212,7 +188,7 @@ Vrun runs 0 {{vdd}}
 Rrun runs run 50
 Vrr rrs 0 pwl(0 {{vdd}} {t_rel_ns}n {{vdd}} {t_rel_ns + 0.1}n 0)
 Rrr rrs ramp_rst 1k
-Vbusy busys 0 {{vdd}}
+Vbusy busys 0 pwl(0 0 {t_busy}n 0 {t_busy + 0.1}n {{vdd}})
 Rbusy busys busy_c 1k
 Vmode m8s 0 {{{'vdd' if mode8 else '0'}}}
 Rmode m8s mode8_q 1k
@@ -229,6 +205,17 @@ meas tran ramp_end_v find v(xch.ramp_a) at={t_end}n
 .endc
 .end
 """
+
+
+def sync_run_ic(path, vd):
+    """.ic lines that preset the line's synchroniser (cw_vsync at `path`) to its run
+    state, q1 = q2 = 0, so that the first WCLK pulse enters the line. Left to the
+    operating point, the flops' state differs from run to run (with 0.525 V at the input
+    the first two pulses were held back)."""
+    low = ("a1", "a3", "q1", "c1", "c3", "q2")
+    high = ("a2", "b1", "b3", "c2", "d1", "d3")
+    terms = [f"v({path}.{n})=0" for n in low] + [f"v({path}.{n})={vd}" for n in high]
+    return ".ic " + " ".join(terms[:6]) + "\n+ " + " ".join(terms[6:])
 
 
 def vcdl_deck(title, header, netlist, vctrl, thigh_ns, t_end_ns):
@@ -258,10 +245,7 @@ Vcl vcls 0 {VCM}
 Rcl vcls vclr 100
 XL wclk run vctrl {bus("win")} {bus("winb")} {bus("clr")} vbn vdd 0 cw_vcdl
 {cells}
-* synchroniser preset to its run state (q1 = q2 = 0), so the first pulse enters the line
-.ic v(xl.xsync.a1)=0 v(xl.xsync.a2)={vd} v(xl.xsync.a3)=0 v(xl.xsync.b1)={vd} v(xl.xsync.q1)=0
-+ v(xl.xsync.b3)={vd} v(xl.xsync.c1)=0 v(xl.xsync.c2)={vd} v(xl.xsync.c3)=0 v(xl.xsync.d1)={vd}
-+ v(xl.xsync.q2)=0 v(xl.xsync.d3)={vd}
+{sync_run_ic("xl.xsync", vd)}
 .control
 set num_threads=1
 save xl.t2 xl.t14
@@ -329,11 +313,9 @@ def _levels(prefix, node, code, nbits):
         f"R{prefix}{b} lv_{prefix}{b} {node}{b} 1k" for b in range(nbits))
 
 
-# CONV comes 40 ns after the last window's close, and the logic releases the ramp ~18 ns
-# later; a bench-released ramp goes at the same time. The writes kick the ramp line, which
-# then settles with a time constant of ~30 ns: released 12 ns after the close the ramp
-# started 9 mV high with 0.125 V written, 58 ns after it ~3 mV (span bench's record at
-# tt, schematic).
+# CONV comes 40 ns after the last window's close. The logic raises BUSY ~2 counts later
+# (S), wakes the array for WAKE counts and releases the ramp at S + 2 + WAKE; a
+# bench-released ramp keeps the same times.
 CONV_AFTER_NS = 40.0
 RELEASE_AFTER_NS = 58.0
 
@@ -358,7 +340,6 @@ def conv_time(clock, t_last_fall):
 
 
 def release_time(clock, t_last_fall):
-    # busy rises RELEASE_AFTER_NS after the last close, the ramp WAKE counts later
     return last_close(clock, t_last_fall) + RELEASE_AFTER_NS + WAKE * CCLK_NS
 
 
@@ -418,14 +399,15 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
       from a 1 kohm driver; writes the ramp and comp<k> to TITLE_trips.txt (wrdata) and
       prints ramp_start_v / ramp_end_v at one count and at the last count; with
       power, also vdd_iavg, the mean VDD current over the counts (A, negative).
-    hold_at_ns: where given, the held samples at that time are printed as hold<k>.
+    hold_at_ns: where given, the held samples at that time (or "release": as ramp_rst
+      falls) are printed as hold<k>.
     tstep_ns caps the solver's step. Returns the deck's text and the data files it
     reads (name -> text)."""
     vd = vdd()
     files = {}
     # times to 0.1 ps, so that the deck reads plainly
     t_stop_ns, t_conv_ns = round(t_stop_ns, 4), round(t_conv_ns, 4)
-    if hold_at_ns is not None:
+    if hold_at_ns not in (None, "release"):
         hold_at_ns = round(hold_at_ns, 4)
     emf = " ".join(f"{t}n {2 * v - VCM:.6f}" for t, v in vin_pwl)
     m8 = "vdd" if mode8 else "0"
@@ -483,13 +465,15 @@ Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u
         saves = "dword"
     elif control == "bench":
         t_rel = t_conv_ns
+        t_busy = round(t_rel - (WAKE + 2) * CCLK_NS, 4)
         t_last = t_rel + counts * CCLK_NS
         t_end = t_last + 5
         drive = f"""
-* ---- no logic: the ramp released at t_rel for {counts} counts from a 1 kohm driver
+* ---- no logic: busy and the ramp's release from 1 kohm drivers at the logic's times (busy
+* high WAKE + 2 counts before the release, low again after {counts} counts)
 Vrr rrs 0 pwl(0 {{vdd}} {t_rel}n {{vdd}} {t_rel + 0.1}n 0 {t_last}n 0 {t_last + 0.1}n {{vdd}})
 Rrr rrs ramp_rst 1k
-Vbusy busys 0 pwl(0 0 {t_rel - WAKE * CCLK_NS}n 0 {t_rel - WAKE * CCLK_NS + 0.1}n {{vdd}} {t_last}n {{vdd}} {t_last + 0.1}n 0)
+Vbusy busys 0 pwl(0 0 {t_busy}n 0 {t_busy + 0.1}n {{vdd}} {t_last}n {{vdd}} {t_last + 0.1}n 0)
 Rbusy busys busy_c 1k
 Vmode m8s 0 {{{m8}}}
 Rmode m8s mode8_q 1k
@@ -511,8 +495,12 @@ meas tran ramp_end_v find v(xch.ramp_a) at={t_last}n"""
     meas_ts += f"\nmeas tran tfirst when v(xch.win0)={vd / 2} fall=1"
     saves += " " + " ".join(f"xch.win{k}" for k in range(16)) + " in"
     if hold_at_ns is not None:
+        at = (f"when v(ramp_rst)={vd / 2} fall=LAST" if hold_at_ns == "release"
+              else f"at={hold_at_ns}n")
         meas += "\n" + "\n".join(
-            f"meas tran hold{k} find v(xch.xarr.hold{k}) at={hold_at_ns}n" for k in range(16))
+            f"meas tran hold{k} find v(xch.xarr.hold{k}) {at}" for k in range(16))
+        if hold_at_ns == "release":
+            saves += " ramp_rst"
         saves += " " + " ".join(f"xch.xarr.hold{k}" for k in range(16))
     deck = head(title, header, netlist) + f"""
 * With the default truncation-error tolerance (trtol=7) the held samples scatter: 0.325 V
@@ -535,6 +523,8 @@ Vrun runs 0 pwl(0 {{vdd}} {t_stop_ns}n {{vdd}} {t_stop_ns + 0.1}n 0)
 Rrun runs run 50
 XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
 + {comps} vdd 0 cw_channel
+* synchroniser preset to its run state, so that the record starts with pulse 0
+{sync_run_ic("xch.xvcdl.xsync", vd)}
 {drive}
 .control
 set num_threads=1
@@ -550,14 +540,14 @@ meas tran vin_end find v(in) at={t_end - 1}n
 
 
 def trim_search(header, netlist, workdir, log, mode8, first=20):
-    """The ramp-only trim search (cwmeas.pick_trim) in 8-bit or 10-bit mode; in a
-    mismatch sample on the whole channel (channel_ramp_deck)."""
+    """The trim search (cwmeas.pick_trim) on the ramp in 8-bit or 10-bit mode."""
     counts = 256 if mode8 else 1024
     tag = "trim8" if mode8 else "trim10"
-    deck_of = channel_ramp_deck if os.environ.get("SIGNOFF_SEED") else ramp_deck
+    t_rel = 50.0 + (WAKE + 2) * CCLK_NS
 
     def run(code):
-        deck = deck_of(f"{tag} search, code {code}", header, netlist, code, mode8, 50.0, counts)
+        deck = ramp_deck(f"{tag} search, code {code}", header, netlist, code, mode8, t_rel,
+                         counts)
         f = run_deck(f"{tag}_{code:02d}", deck, ["ramp_start_v", "ramp_end_v"], workdir, log)
         log.write(f"{tag} {code}: start {f['ramp_start_v']:.5f} V, end {f['ramp_end_v']:.5f} V\n")
         return f["ramp_start_v"], f["ramp_end_v"]

@@ -265,18 +265,28 @@ def test_check_log_reversals_judged_by_clock_edges():
     assert log.getvalue().count("no CCLK edge inside") == 2
     # short ones across a rise fail: 6 ps across 1230 ns, 100 ps across 1422 ns
     with pytest.raises(m.MeasureError, match="CCLK edge"):
-        cd.check_log("run", reversal(1.23e-6, 1.229993878e-6) + HISTORY, log)
+        cd.check_log("run", reversal(1.230003e-6, 1.229997e-6) + HISTORY, log)
     with pytest.raises(m.MeasureError, match="CCLK edge"):
         cd.check_log("run", reversal(1.42205e-6, 1.42195e-6) + HISTORY, log)
     # a long one across a rise fails; a 1 ns one between rises passes, across a fall too
     with pytest.raises(m.MeasureError, match="CCLK edge"):
         cd.check_log("run", reversal(1.0035e-6, 1.0015e-6) + HISTORY, log)
     cd.check_log("run", reversal(1.9995e-6, 1.9985e-6) + HISTORY, log)
-    # the logic stopped on a rise, or the new time is on it: fails
+
+
+def test_check_log_reversal_ending_on_an_edge_is_logged():
+    import io
+    import chandeck as cd
+    log = io.StringIO()
+    # a step that ended on the rise at 102 ns (or 1422 ns), tried again shorter; and one
+    # whose new time is the rise, to within the shim's 1 ps
+    for t_logic, t_new in ((1.02e-7, 1.013074434e-7), (1.422e-6, 1.421671e-6),
+                           (1.4223e-6, 1.4219995e-6)):
+        cd.check_log("run", reversal(t_logic, t_new) + cclk_history(2.0, 2010.0), log)
+    assert log.getvalue().count("a CCLK edge at its end") == 3
+    # 2 ps in from the end is inside
     with pytest.raises(m.MeasureError, match="CCLK edge"):
-        cd.check_log("run", reversal(1.422e-6, 1.421671e-6) + HISTORY, log)
-    with pytest.raises(m.MeasureError, match="CCLK edge"):
-        cd.check_log("run", reversal(1.4223e-6, 1.422e-6) + HISTORY, log)
+        cd.check_log("run", reversal(1.422002e-6, 1.421671e-6) + HISTORY, log)
 
 
 def test_check_log_garbled_unjudged_and_other_errors_fail():
