@@ -36,10 +36,11 @@ FRAMES = 1
 class Record:
     """Times of one record at the clock: RUN's fall, the last pulse's falling edge at
     WCLK, the level change of the zero and full runs (before any sample of the last
-    frame), and CONV."""
+    frame), and CONV; gain is the termination's divider (chandeck.pad_gain)."""
 
-    def __init__(self, clock):
+    def __init__(self, clock, gain):
         self.clock = clock
+        self.gain = gain
         self.t_stop, self.t_last_fall = cd.record_times(clock, FRAMES)
         self.t_sw = self.t_last_fall + 0.3
         self.t_conv = cd.conv_time(clock, self.t_last_fall)
@@ -50,7 +51,7 @@ def conversion(name, header, netlist, workdir, log, rec, code, vin_pwl):
     deck, files = cd.channel_deck(name, header, netlist, clock=rec.clock,
                                   t_stop_ns=rec.t_stop, vin_pwl=vin_pwl, code=code, mode8=True,
                                   t_conv_ns=rec.t_conv, counts=256, hold_at_ns="release",
-                                  tstep_ns=2.0)
+                                  tstep_ns=2.0, gain=rec.gain)
     names = ([f"code{k}" for k in range(16)] + [f"hold{k}" for k in range(16)] + ["vin_end"]
              + cd.record_figures())
     f = cd.run_deck(name, deck, names, workdir, log, files)
@@ -68,7 +69,7 @@ def main():
         raise m.MeasureError(f"{cd.VVP} is not built (make rtl)")
     log = open(os.path.join(workdir, "capture.log"), "w", buffering=1)
     clock = cd.product_clock(header, netlist, workdir, log)
-    rec = Record(clock)
+    rec = Record(clock, cd.pad_gain(header, netlist, workdir, log))
     code, rstart, rend = cd.trim_search(header, netlist, workdir, log, mode8=True)
     t_sw, t_end_in = rec.t_sw, rec.t_end_in
     zero = conversion("zero", header, netlist, workdir, log, rec, code,

@@ -199,7 +199,7 @@ XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 t
 .control
 set num_threads=1
 save xch.ramp_a
-tran 5n {t_end + 5}n
+tran 16n {t_end + 5}n
 meas tran ramp_start_v find v(xch.ramp_a) at={t_rel_ns + CCLK_NS}n
 meas tran ramp_end_v find v(xch.ramp_a) at={t_end}n
 .endc
@@ -382,13 +382,39 @@ def cclk_source(path, t_end_ns):
     return lines, "\n".join(rows) + "\n"
 
 
+def pad_gain(header, netlist, workdir, log):
+    """The share of the 50 ohm generator's EMF (about VCM) that reaches IN, from an
+    operating point of cw_term alone at the corner: 0.5 with the termination at 50 ohm.
+    The poly termination moves with the corner (~60 ohm with high poly), and a bench
+    that took 0.5 everywhere wrote 0.105 and 0.544 V for 0.125 and 0.525 V (ss_hot)."""
+    emf = 2 * 0.6 - VCM
+    deck = head("termination divider", header, netlist) + f"""Vg gen 0 {emf}
+Rg gen in 50
+XT in vcm cw_term
+.control
+set num_threads=1
+op
+let pad = v(in)
+echo "pad_v = $&pad"
+.endc
+.end
+"""
+    f = run_deck("pad_gain", deck, ["pad_v"], workdir, log)
+    gain = (f["pad_v"] - VCM) / (emf - VCM)
+    if not 0.3 < gain < 0.7:
+        raise MeasureError(f"termination divider {gain:.4f}: IN at {f['pad_v']:.4f} V")
+    log.write(f"termination divider {gain:.5f} (IN at {f['pad_v']:.5f} V for "
+              f"{emf:.3f} V EMF)\n")
+    return gain
+
+
 def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mode8,
                  t_conv_ns, counts, control="logic", hold_at_ns=None, tstep_ns=1.0,
-                 power=False):
+                 power=False, gain=0.5):
     """The whole channel.
 
     vin_pwl: list of (t_ns, V at IN) points; the 50 ohm generator's EMF is
-    2 V - VCM so that IN (terminated in 50 ohm) takes V. WCLK runs from 2 ns at
+    VCM + (V - VCM) / gain (gain from pad_gain) so that IN takes V. WCLK runs from 2 ns at
     `clock`, whole periods until two after RUN's fall at t_stop (the synchroniser
     lets one more pulse through). Prints ts<k>, the last falling edge of each window
     (s), and vin_end, the input at the end.
@@ -409,7 +435,7 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
     t_stop_ns, t_conv_ns = round(t_stop_ns, 4), round(t_conv_ns, 4)
     if hold_at_ns not in (None, "release"):
         hold_at_ns = round(hold_at_ns, 4)
-    emf = " ".join(f"{t}n {2 * v - VCM:.6f}" for t, v in vin_pwl)
+    emf = " ".join(f"{t}n {VCM + (v - VCM) / gain:.6f}" for t, v in vin_pwl)
     m8 = "vdd" if mode8 else "0"
     comps = bus("comp")
     if control == "logic":

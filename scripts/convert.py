@@ -31,13 +31,17 @@ import cwmeas as m  # noqa: E402
 
 MID = 0.325
 BOTTOM, TOP = 0.125, 0.525
-# RUN falls in write-clock pulse 3 (counted from 0): every write kicks the ramp line, which
-# is still settling three frames in, and the bottom trips moved by up to 1 mV between one
-# and three frames before the last (span bench's record at tt, schematic).
-FRAMES = 3
+# RUN falls in write-clock pulse 0, so one whole frame comes before the one converted. The
+# ramp line is parked while the line records, and 1 or 3 frames before it moved the trips
+# by at most 0.2 mV (0.325 V, 10-bit, tt, extracted array); the writes are most of a run's
+# time.
+FRAMES = 0
+# the solver's largest step: the ramp is a straight line, and a comparator's edge cuts
+# the step anyway (16 and 4 ns gave trips 0.04 mV apart, same run)
+STEP_NS = 16.0
 
 
-def conversion(header, netlist, workdir, log, clock, code, level, mode8, power=False):
+def conversion(header, netlist, workdir, log, clock, gain, code, level, mode8, power=False):
     counts = 256 if mode8 else 1024
     t_stop, t_last_fall = cd.record_times(clock, FRAMES)
     t_rel = cd.release_time(clock, t_last_fall)
@@ -45,7 +49,7 @@ def conversion(header, netlist, workdir, log, clock, code, level, mode8, power=F
     deck, files = cd.channel_deck(name, header, netlist, clock=clock, t_stop_ns=t_stop,
                                   vin_pwl=[(0, level), (t_rel + 5000, level)], code=code,
                                   mode8=mode8, t_conv_ns=t_rel, counts=counts, control="bench",
-                                  power=power, tstep_ns=4.0)
+                                  power=power, tstep_ns=STEP_NS, gain=gain)
     names = (["ramp_start_v", "ramp_end_v", "vin_end"] + cd.record_figures()
              + (["vdd_iavg"] if power else []))
     f = cd.run_deck(name, deck, names, workdir, log, files)
@@ -68,8 +72,9 @@ def main(what):
     header, netlist, workdir = cd.env_paths()
     log = open(os.path.join(workdir, f"{what}.log"), "w", buffering=1)
     clock = cd.product_clock(header, netlist, workdir, log)
+    gain = cd.pad_gain(header, netlist, workdir, log)
     code10, s10, e10 = cd.trim_search(header, netlist, workdir, log, mode8=False)
-    f, trips, states = conversion(header, netlist, workdir, log, clock, code10, MID, False,
+    f, trips, states = conversion(header, netlist, workdir, log, clock, gain, code10, MID, False,
                                   power=(what == "power"))
     print(f"vctrl_v = {clock.vctrl:.4f}")
     print(f"stage_ps = {clock.stage_ps:.2f}")
@@ -82,8 +87,8 @@ def main(what):
         return
     mean, sigma = offsets(f, trips, states)
 
-    fb, lo, _ = conversion(header, netlist, workdir, log, clock, code10, BOTTOM, False)
-    ft, hi, _ = conversion(header, netlist, workdir, log, clock, code10, TOP, False)
+    fb, lo, _ = conversion(header, netlist, workdir, log, clock, gain, code10, BOTTOM, False)
+    ft, hi, _ = conversion(header, netlist, workdir, log, clock, gain, code10, TOP, False)
     top_end = min(ft["ramp_end_v"], m.RAMP_END_MAX_V)
     log.write(f"ends: ramp start {fb['ramp_start_v']:.5f} V, end {ft['ramp_end_v']:.5f} V "
               f"(judged against {top_end:.5f} V)\n")

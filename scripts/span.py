@@ -19,20 +19,24 @@ import cwmeas as m  # noqa: E402
 
 BOTTOM, TOP = 0.125, 0.525
 HIGH_STAGES = (8.0, 8.5, 9.0)
-# RUN falls in write-clock pulse 3 (counted from 0): every write kicks the ramp line, which
-# is still settling three frames in, and the bottom trips moved by up to 1 mV between one
-# and three frames before the last (span bench's record at tt, schematic).
-FRAMES = 3
+# RUN falls in write-clock pulse 0, so one whole frame comes before the one converted. The
+# ramp line is parked while the line records, and 1 or 3 frames before it moved the trips
+# by at most 0.2 mV (0.325 V, 10-bit, tt, extracted array); the writes are most of a run's
+# time.
+FRAMES = 0
+# the solver's largest step: the ramp is a straight line, and a comparator's edge cuts
+# the step anyway (16 and 4 ns gave trips 0.04 mV apart, same run)
+STEP_NS = 16.0
 
 
-def trips(header, netlist, workdir, log, clock, code, level, high):
+def trips(header, netlist, workdir, log, clock, gain, code, level, high):
     t_stop, t_last_fall = cd.record_times(clock, FRAMES)
     t_rel = cd.release_time(clock, t_last_fall)
     name = f"span_h{int(high * 10)}_{int(level * 1000)}"
     deck, files = cd.channel_deck(name, header, netlist, clock=clock, t_stop_ns=t_stop,
                                   vin_pwl=[(0, level), (t_rel + 2000, level)], code=code,
                                   mode8=True, t_conv_ns=t_rel, counts=256, control="bench",
-                                  tstep_ns=4.0)
+                                  tstep_ns=STEP_NS, gain=gain)
     names = ["ramp_start_v", "ramp_end_v"] + cd.record_figures()
     f = cd.run_deck(name, deck, names, workdir, log, files)
     cd.check_record(name, f, t_last_fall, t_rel, clock)
@@ -45,13 +49,14 @@ def main():
     header, netlist, workdir = cd.env_paths()
     log = open(os.path.join(workdir, "span.log"), "w", buffering=1)
     clock = cd.product_clock(header, netlist, workdir, log)
+    gain = cd.pad_gain(header, netlist, workdir, log)
     code8, s8, e8 = cd.trim_search(header, netlist, workdir, log, mode8=True)
     code10, s10, e10 = cd.trim_search(header, netlist, workdir, log, mode8=False, first=code8)
     margins, spreads = [], []
     for high in HIGH_STAGES:
         at = clock.with_high(high)
-        lo, s_a, _ = trips(header, netlist, workdir, log, at, code8, BOTTOM, high)
-        hi, _, e_b = trips(header, netlist, workdir, log, at, code8, TOP, high)
+        lo, s_a, _ = trips(header, netlist, workdir, log, at, gain, code8, BOTTOM, high)
+        hi, _, e_b = trips(header, netlist, workdir, log, at, gain, code8, TOP, high)
         # each level against its own run's ramp: the bottom against that run's start,
         # the top against that run's end
         margin, spread = m.span_margins(lo, hi, s_a, e_b, TOP - BOTTOM)

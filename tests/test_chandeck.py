@@ -107,3 +107,21 @@ def test_bench_trips_states_and_margins(tmp_path, monkeypatch):
         cd.bench_trips("short", str(tmp_path), 100.0, 256, 0.1, 0.55, io.StringIO())
     with pytest.raises(m.MeasureError):
         cd.bench_trips("missing", str(tmp_path), 100.0, 256, 0.1, 0.55, io.StringIO())
+
+
+def test_generator_emf_follows_the_termination_divider(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    clock = cd.Clock(1.0, 500.0)
+
+    def emf(gain):
+        deck, _ = cd.channel_deck("emf", "h.spice", "n.spice", clock=clock, t_stop_ns=12.0,
+                                  vin_pwl=[(0, 0.525), (100, 0.125)], code=18, mode8=True,
+                                  t_conv_ns=600.0, counts=256, control="bench", gain=gain)
+        line = next(x for x in deck.splitlines() if x.startswith("Vg gen 0 pwl("))
+        return [float(v) for v in line[len("Vg gen 0 pwl("):-1].split()[1::2]]
+
+    # 50 ohm: twice the step about VCM; 60 ohm (divider 0.545): less, never the other way
+    assert emf(0.5) == [0.725, -0.075]
+    high = emf(60 / 110)
+    assert abs(high[0] - (0.325 + 0.2 * 110 / 60)) < 1e-6
+    assert abs(high[1] - (0.325 - 0.2 * 110 / 60)) < 1e-6
