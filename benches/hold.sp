@@ -10,7 +10,7 @@ cuewave hold: movement of a held sample after its window closes, input slewing a
 * A first, flat run finds the close (win8 through VDD/2) at this corner. Figure: drift_lsb, the
 * largest excursion of the hold node from its value 0.2 ns after the close, over 0.2-5 ns and both
 * slopes, in 10-bit LSB of the 0.45 V ramp.
-.param tclose=20n slope=0 vmid=0.325
+.param tclose=20n slope=0 vmid=0.325 div=0.5
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 XB vbp vbn vbpc VDD VSS cw_bias
@@ -34,8 +34,9 @@ VCL csrc 0 0.325
 RCL csrc vclr 10
 VCM vcm0 0 0.325
 RCM vcm0 vcm 0.5
-VG gen 0 PWL(0 {2*(vmid-slope*0.3)-0.325} {tclose-0.3n} {2*(vmid-slope*0.3)-0.325}
-+ {tclose+0.1n} {2*(vmid+slope*0.1)-0.325} 100n {2*(vmid+slope*0.1)-0.325})
+* the EMF about VCM is the wanted move at IN over the termination's divider (div)
+VG gen 0 PWL(0 {0.325+(vmid-slope*0.3-0.325)/div} {tclose-0.3n} {0.325+(vmid-slope*0.3-0.325)/div}
++ {tclose+0.1n} {0.325+(vmid+slope*0.1-0.325)/div} 100n {0.325+(vmid+slope*0.1-0.325)/div})
 RG gen in 50
 XT in vcm cw_term
 VRP rps 0 {vdd}
@@ -64,7 +65,17 @@ Cout out 0 10f
 
 .control
 set num_threads=1
-save hold win8 VDD
+save hold win8 VDD in
+
+* the termination's divider at this corner: 0.5 at 50 ohm, ~0.55 with high poly
+alterparam vmid=0.525
+reset
+op
+let divv = (v(in)-0.325)/0.4
+set divs = $&divv
+alterparam div=$divs
+alterparam vmid=0.325
+reset
 
 * flat run: the close at this corner (an LSB is 0.45 V / 1024 = 0.439 mV)
 tran 20p 13n
@@ -108,6 +119,7 @@ if $upv > down
   let worst = $upv
 end
 echo "close_s = $tcs"
+echo "divider = $divs"
 echo "drift_up_lsb = $upv"
 echo "drift_down_lsb = $&down"
 echo "drift_lsb = $&worst"
