@@ -88,7 +88,7 @@ XL14 pk ramp3a vbp cbusy l14 vdd 0 cw_comp
 XL15 pk ramp3a vbp cbusy l15 vdd 0 cw_comp
 XL16 pk ramp3a vbp cbusy l16 vdd 0 cw_comp
 
-* ---- 4: ramp legs running (10-bit mode, trim 32), the ramp node held at mid-ramp by a
+* ---- 4: ramp legs running (10-bit mode, trim 128), the ramp node held at mid-ramp by a
 * sensing source; Hs turns its current into a voltage (a noiseless bench probe).
 Vrr4 rr4s 0 0
 Rrr4 rr4s rst4 1k
@@ -96,7 +96,7 @@ Vm84 m84s 0 0
 Rm84 m84s m84 1k
 Vtlo tlo 0 0
 Vthi thi 0 {vdd}
-XR4 vbp vbpc vclr rst4 m84 tlo tlo tlo tlo tlo thi rampc4 vdd 0 cw_ramp
+XR4 vbp vbpc vclr rst4 m84 tlo tlo tlo tlo tlo tlo tlo thi rampc4 vdd 0 cw_ramp
 Vsense rampc4 rh4 0
 Vhold4 rh4 0 dc 0.325 ac 1
 Hs hout 0 Vsense 1

@@ -1,13 +1,13 @@
 * cw_ramp with cw_rampbuf and its load: ramp start, end and slope for one trim code and mode
-* .param trim (0..63) and mode8 (0: 10-bit, 1024 counts; 1: 8-bit, 256 counts, current x4).
-* rst, mode8, trim<5:0> are 0/{vdd} levels through 1 kohm; rst falls at t=100 ns (100 ps edge).
+* .param trim (0..255) and mode8 (0: 10-bit, 1024 counts; 1: 8-bit, 256 counts, current x4).
+* rst, mode8, trim<7:0> are 0/{vdd} levels through 1 kohm; rst falls at t=100 ns (100 ps edge).
 * Count k is taken at release + (k+1) x 4 ns: count 0 at release + 4 ns, the last count at
 * release + 4.096 us (10-bit) or 1.024 us (8-bit). Figures are read on the ramp line at the
 * comparators (after the buffer): ramp_start_mv, ramp_end_mv, ramp_slope_mv_per_us; also
 * rampc_start_mv, rampc_end_mv (the capacitor node) and power_uw (bias + ramp + buffer, average
 * over the ramp; the 16 comparators run from their own supply).
 
-.param trim=18 mode8=0
+.param trim=72 mode8=0
 .param tr0=100n ncount={mode8 > 0.5 ? 256 : 1024}
 .param tstart={tr0+4n} tend={tr0+ncount*4n}
 .param tstop={tend+20n}
@@ -17,6 +17,7 @@
 .param b0={floor(trim/1)-2*floor(trim/2)} b1={floor(trim/2)-2*floor(trim/4)}
 .param b2={floor(trim/4)-2*floor(trim/8)} b3={floor(trim/8)-2*floor(trim/16)}
 .param b4={floor(trim/16)-2*floor(trim/32)} b5={floor(trim/32)-2*floor(trim/64)}
+.param b6={floor(trim/64)-2*floor(trim/128)} b7={floor(trim/128)-2*floor(trim/256)}
 
 Vdd vdd 0 {vdd}
 * busy: the logic's BUSY level (high = converting) from a 1 kohm driver
@@ -42,7 +43,11 @@ Vt4 t4s 0 {b4*vdd}
 Rt4 t4s t4 1k
 Vt5 t5s 0 {b5*vdd}
 Rt5 t5s t5 1k
-Xr vbp vbpc vclr rst m8 t0 t1 t2 t3 t4 t5 rampc vdd 0 cw_ramp
+Vt6 t6s 0 {b6*vdd}
+Rt6 t6s t6 1k
+Vt7 t7s 0 {b7*vdd}
+Rt7 t7s t7 1k
+Xr vbp vbpc vclr rst m8 t0 t1 t2 t3 t4 t5 t6 t7 rampc vdd 0 cw_ramp
 Xbuf rampc out vbp busy vdd 0 cw_rampbuf
 * ramp line: pi model of ~200 um of metal (50 ohm, 40 fF), 16 comparators at the far end
 Cl1 out 0 20f

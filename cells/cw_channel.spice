@@ -1,12 +1,12 @@
 * cw_channel: the whole analog channel of cuewave: termination, 16-cell array,
 * delay line, bias reference, ramp and ramp buffer. The logic (cw_ctrl) joins it at
-* ramp_rst, mode8, trim<5:0> and comp<15:0>.
+* ramp_rst, mode8, trim<7:0> and comp<15:0>.
 *   IN VCM    input and its 50 ohm termination's return (0.325 V)
 *   VCLR      clear reference (0.325 V, its own pin; also sets the ramp start x 4/13)
 *   VCTRL     delay-line control voltage      WCLK RUN   write clock and run/stop
 *   ramp_rst  high = ramp held at its start    mode8      high = 8-bit conversion
 .subckt cw_channel IN VCM VCLR VCTRL WCLK RUN ramp_rst busy mode8
-+ trim0 trim1 trim2 trim3 trim4 trim5
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
 + VDD VSS
 XTERM IN VCM cw_term
@@ -16,7 +16,8 @@ XVCDL WCLK RUN VCTRL
 + winb0 winb1 winb2 winb3 winb4 winb5 winb6 winb7 winb8 winb9 winb10 winb11 winb12 winb13 winb14 winb15
 + clr0 clr1 clr2 clr3 clr4 clr5 clr6 clr7 clr8 clr9 clr10 clr11 clr12 clr13 clr14 clr15
 + vbn VDD VSS cw_vcdl
-XRAMP vbp vbpc VCLR ramp_rst mode8 trim0 trim1 trim2 trim3 trim4 trim5 rampc VDD VSS cw_ramp
+XRAMP vbp vbpc VCLR ramp_rst mode8 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
++ rampc VDD VSS cw_ramp
 XRBUF rampc ramp vbp busy VDD VSS cw_rampbuf
 * Ramp line from the buffer to the array: ~150 um of met2, ~30 fF, ~20 ohm.
 Rw_ramp ramp ramp_a 20

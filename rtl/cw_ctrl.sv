@@ -27,7 +27,7 @@
 // the last two intervals, keeps full scale.
 //
 // RST_N: asynchronous assert (every register at its reset value at once:
-// ramp_rst high, BUSY low, codes 0, D 0, trim_q 32, mode8_q 0), de-assert
+// ramp_rst high, BUSY low, codes 0, D 0, trim_q 128, mode8_q 0), de-assert
 // synchronised to CCLK by two flops.
 //
 // Read: D<9:0> = code of cell ADDR, binary, 8-bit codes zero-extended.  It is
@@ -48,12 +48,12 @@ module cw_ctrl #(
     input  logic        RST_N,
     input  logic        CONV,
     input  logic        MODE8,
-    input  logic [5:0]  TRIM,
+    input  logic [7:0]  TRIM,
     input  logic [15:0] comp,
     input  logic [3:0]  ADDR,
     output logic        ramp_rst,
     output logic        mode8_q,
-    output logic [5:0]  trim_q,
+    output logic [7:0]  trim_q,
     output logic        BUSY,
     output logic [9:0]  D
 );
@@ -140,7 +140,7 @@ module cw_ctrl #(
             run      <= 1'b0;
             ramp_rst <= 1'b1;
             mode8_q  <= 1'b0;
-            trim_q   <= 6'd32;
+            trim_q   <= 8'd128;
         end else begin
             arm1 <= start;
             // the wake-up counts up with its carry and its end flagged a cycle

@@ -192,9 +192,9 @@ Vbusy busys 0 pwl(0 0 {t_busy}n 0 {t_busy + 0.1}n {{vdd}})
 Rbusy busys busy_c 1k
 Vmode m8s 0 {{{'vdd' if mode8 else '0'}}}
 Rmode m8s mode8_q 1k
-{_levels("q", "trim_q", code, 6)}
+{_levels("q", "trim_q", code, 8)}
 XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
-+ {bus("comp")} vdd 0 cw_channel
++ trim_q6 trim_q7 {bus("comp")} vdd 0 cw_channel
 """ + "\n".join(f"Cl{k} comp{k} 0 10f" for k in range(16)) + f"""
 .control
 set num_threads=1
@@ -421,9 +421,9 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
             f"Va{b} as{b} 0 pulse(0 {{vdd}} {t_rd + 32 * (1 << b)}n 100p 100p "
             f"{32 * (1 << b) - 0.1}n {64 * (1 << b)}n)\nRa{b} as{b} addr{b} 1k"
             for b in range(4))
-        din = " ".join(f"di{k}" for k in range(29, -1, -1))
-        din_a = " ".join(f"di{k}" for k in range(29, 0, -1))
-        dout = " ".join(f"do{k}" for k in range(18, -1, -1))
+        din = " ".join(f"di{k}" for k in range(31, -1, -1))
+        din_a = " ".join(f"di{k}" for k in range(31, 0, -1))
+        dout = " ".join(f"do{k}" for k in range(20, -1, -1))
         clock_file = f"{title.replace(' ', '_')}_cclk.txt"
         clock_lines, files[clock_file] = cclk_source(clock_file, t_end)
         drive = f"""
@@ -438,14 +438,14 @@ Vconv convs 0 pwl(0 0 {t_conv_ns}n 0 {t_conv_ns + 0.1}n {{vdd}} {t_conv_ns + 40}
 Rconv convs conv 1k
 Vmode m8s 0 {{{m8}}}
 Rmode m8s mode8 1k
-{_levels("t", "trim", code, 6)}
+{_levels("t", "trim", code, 8)}
 {addr}
 ain [addr3 addr2 addr1 addr0 {" ".join(f"comp{k}" for k in range(15, -1, -1))}
-+ trim5 trim4 trim3 trim2 trim1 trim0 mode8 conv rst_n] [{din_a}] bridge_in
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 mode8 conv rst_n] [{din_a}] bridge_in
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p
 actrl [{din}] [{dout}] cw_ctrl_logic
 .model cw_ctrl_logic d_cosim simulation="ivlng" delay=300p sim_args=["{os.path.abspath(VVP)}"]
-aout [{dout}] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 busy qt5 qt4 qt3 qt2 qt1 qt0 qm8 qrr] bridge_out
+aout [{dout}] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 busy qt7 qt6 qt5 qt4 qt3 qt2 qt1 qt0 qm8 qrr] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 * the logic's output drivers (~1 kohm, a small standard cell) into the channel's pins. In the
 * operating point the bridges show the logic's outputs low (ramp released) until its reset
@@ -454,7 +454,7 @@ aout [{dout}] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 busy qt5 qt4 qt3 qt2 qt1 qt0 qm8 qr
 .ic v(xch.rampc)=0.1
 Rrr qrr ramp_rst 1k
 Rm8 qm8 mode8_q 1k
-""" + "\n".join(f"Rq{b} qt{b} trim_q{b} 1k" for b in range(6)) + """
+""" + "\n".join(f"Rq{b} qt{b} trim_q{b} 1k" for b in range(8)) + """
 Rbusy busy busy_c 1k
 Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u(v(d3)-{vdd/2})
 + + 16*u(v(d4)-{vdd/2}) + 32*u(v(d5)-{vdd/2}) + 64*u(v(d6)-{vdd/2}) + 128*u(v(d7)-{vdd/2})
@@ -477,7 +477,7 @@ Vbusy busys 0 pwl(0 0 {t_busy}n 0 {t_busy + 0.1}n {{vdd}} {t_last}n {{vdd}} {t_l
 Rbusy busys busy_c 1k
 Vmode m8s 0 {{{m8}}}
 Rmode m8s mode8_q 1k
-{_levels("q", "trim_q", code, 6)}
+{_levels("q", "trim_q", code, 8)}
 """ + "\n".join(f"Cl{k} comp{k} 0 10f" for k in range(16))
         # the ramp and the comparator outputs go to a file; the bench script finds each
         # comparator's first rise (a meas that finds none would stop the run)
@@ -522,7 +522,7 @@ Rw wcs wclk 50
 Vrun runs 0 pwl(0 {{vdd}} {t_stop_ns}n {{vdd}} {t_stop_ns + 0.1}n 0)
 Rrun runs run 50
 XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
-+ {comps} vdd 0 cw_channel
++ trim_q6 trim_q7 {comps} vdd 0 cw_channel
 * synchroniser preset to its run state, so that the record starts with pulse 0
 {sync_run_ic("xch.xvcdl.xsync", vd)}
 {drive}
@@ -539,7 +539,7 @@ meas tran vin_end find v(in) at={t_end - 1}n
     return deck, files
 
 
-def trim_search(header, netlist, workdir, log, mode8, first=20):
+def trim_search(header, netlist, workdir, log, mode8, first=80):
     """The trim search (cwmeas.pick_trim) on the ramp in 8-bit or 10-bit mode."""
     counts = 256 if mode8 else 1024
     tag = "trim8" if mode8 else "trim10"
@@ -548,7 +548,7 @@ def trim_search(header, netlist, workdir, log, mode8, first=20):
     def run(code):
         deck = ramp_deck(f"{tag} search, code {code}", header, netlist, code, mode8, t_rel,
                          counts)
-        f = run_deck(f"{tag}_{code:02d}", deck, ["ramp_start_v", "ramp_end_v"], workdir, log)
+        f = run_deck(f"{tag}_{code:03d}", deck, ["ramp_start_v", "ramp_end_v"], workdir, log)
         log.write(f"{tag} {code}: start {f['ramp_start_v']:.5f} V, end {f['ramp_end_v']:.5f} V\n")
         return f["ramp_start_v"], f["ramp_end_v"]
 

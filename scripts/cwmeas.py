@@ -50,12 +50,12 @@ def _finite(name, v):
     return float(v)
 
 
-def pick_trim(run, first=20, lo=0, hi=63, max_runs=5):
+def pick_trim(run, first=80, lo=0, hi=255, max_runs=5):
     """Trim search on the ramp alone: the largest code whose ramp end is at or below
     RAMP_END_MAX_V. run(code) -> (start_v, end_v) simulates the ramp with that code
     (start one count after release, end at the last count).
 
-    The ramp current is Iu (16 + code), so the end is linear in the code: one run
+    The ramp current is Iu (16 + code/4), so the end is linear in the code: one run
     predicts the code, two runs fit the line, and a run of the neighbouring code on the
     far side of 0.55 V confirms it. The picked code must meet R2 (start <= 0.11 V, end
     >= 0.54 V); where it can't, the search fails with its figures. Returns (code,
@@ -94,7 +94,7 @@ def pick_trim(run, first=20, lo=0, hi=63, max_runs=5):
             base_code, base_end = ca, ea
         else:
             start, end = tried[code]
-            per_code = (end - start) / (16 + code)
+            per_code = (end - start) / (64 + code)
             base_code, base_end = code, end
         if not per_code > 0:
             raise MeasureError(f"ramp end does not rise with the trim code ({figures()})")

@@ -4,7 +4,7 @@
 // code, no synchroniser flops, no state encoding.  It gives every output of
 // cw_ctrl at every CCLK edge, so the bench can compare the two each cycle.
 //
-//   reset     RST_N low: at once ramp_rst 1, BUSY 0, trim_q 32, mode8_q 0,
+//   reset     RST_N low: at once ramp_rst 1, BUSY 0, trim_q 128, mode8_q 0,
 //             codes 0.  The first two CCLK edges after RST_N rises do nothing.
 //   start     CONV is seen at edge e (first edge that samples it high) after
 //             having been low at edge e-1, while idle: at edge e+2 ("S")
@@ -30,12 +30,12 @@ module cw_ctrl_ref #(
     input  logic        RST_N,
     input  logic        CONV,
     input  logic        MODE8,
-    input  logic [5:0]  TRIM,
+    input  logic [7:0]  TRIM,
     input  logic [15:0] comp,
     input  logic [3:0]  ADDR,
     output logic        ramp_rst,
     output logic        mode8_q,
-    output logic [5:0]  trim_q,
+    output logic [7:0]  trim_q,
     output logic        BUSY,
     output logic [9:0]  D
 );
@@ -59,7 +59,7 @@ module cw_ctrl_ref #(
         phase       = 0;
         ramp_rst    = 1;
         BUSY        = 0;
-        trim_q      = 6'd32;
+        trim_q      = 8'd128;
         mode8_q     = 0;
         D           = '0;
         addr_q      = 0;

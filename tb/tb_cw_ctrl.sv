@@ -21,17 +21,17 @@ module tb_cw_ctrl;
     localparam int  WAKE = 128;   // the design's wake-up counts (checked against dut.WAKE)
 
     logic        CCLK = 0, RST_N, CONV, MODE8;
-    logic [5:0]  TRIM;
+    logic [7:0]  TRIM;
     logic [15:0] comp;
     logic [3:0]  ADDR;
 
     wire        ramp_rst, mode8_q, BUSY;
-    wire [5:0]  trim_q;
+    wire [7:0]  trim_q;
     wire [9:0]  D;
     wire        r_ramp_rst, r_mode8_q, r_BUSY;
-    wire [5:0]  r_trim_q;
+    wire [7:0]  r_trim_q;
     wire [9:0]  r_D;
-    wire [18:0] dout;
+    wire [20:0] dout;
 
     cw_ctrl dut (.CCLK, .RST_N, .CONV, .MODE8, .TRIM, .comp, .ADDR,
                  .ramp_rst, .mode8_q, .trim_q, .BUSY, .D);
@@ -72,8 +72,8 @@ module tb_cw_ctrl;
 
     // scoreboard at every falling edge
     bit sb_on = 0;
-    wire [18:0] o = {D, BUSY, trim_q, mode8_q, ramp_rst};
-    wire [18:0] r = {r_D, r_BUSY, r_trim_q, r_mode8_q, r_ramp_rst};
+    wire [20:0] o = {D, BUSY, trim_q, mode8_q, ramp_rst};
+    wire [20:0] r = {r_D, r_BUSY, r_trim_q, r_mode8_q, r_ramp_rst};
     always @(negedge CCLK) if (sb_on) begin
         check(!$isunknown(o), $sformatf("X/Z on an output: %b", o));
         check(o === r, $sformatf("design %b model %b (D BUSY trim_q mode8_q ramp_rst)", o, r));
@@ -151,7 +151,7 @@ module tb_cw_ctrl;
 
     // start a conversion at mid-cycle; returns the release edge E0 (ns)
     real tE0;
-    task automatic convert(input bit m8, input logic [5:0] tr);
+    task automatic convert(input bit m8, input logic [7:0] tr);
         to_mid();
         MODE8 = m8;
         TRIM  = tr;
@@ -200,7 +200,7 @@ module tb_cw_ctrl;
     initial begin
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("nrand=%d", nrand));
-        CONV = 0; MODE8 = 0; TRIM = 6'd0; comp = '0; ADDR = 4'd0;
+        CONV = 0; MODE8 = 0; TRIM = 8'd0; comp = '0; ADDR = 4'd0;
         RST_N = 1'bx;
         #0.2 RST_N = 0;     // low before the first CCLK edge (2 ns)
 
@@ -208,7 +208,7 @@ module tb_cw_ctrl;
         begin_case("reset_no_x");
         #1.0;   // before the first rising edge (2 ns)
         check(!$isunknown(o), "X/Z before the first CCLK edge");
-        check(ramp_rst === 1 && BUSY === 0 && trim_q === 6'd32 && mode8_q === 0 && D === 10'd0,
+        check(ramp_rst === 1 && BUSY === 0 && trim_q === 8'd128 && mode8_q === 0 && D === 10'd0,
               $sformatf("reset values: ramp_rst %b BUSY %b trim_q %0d mode8_q %b D %0d",
                         ramp_rst, BUSY, trim_q, mode8_q, D));
         sb_on = 1;
@@ -225,7 +225,7 @@ module tb_cw_ctrl;
         begin_case("convert10_codes");
         comps_low();
         comp[0] = 1;                    // high before CONV: 0
-        convert(0, 6'd45);
+        convert(0, 8'd181);
         // cell 1 never fires: 1023
         rise_at(2,  t_code(2));         // first count interval: 2
         rise_at(3,  t_code(3));
@@ -244,14 +244,14 @@ module tb_cw_ctrl;
         wait_done();
         exp_code = '{0, 1023, 2, 3, 17, 100, 511, 512, 1000, 1022, 1023, 1023, 1023, 0, 2, 1023};
         read_expect();
-        check(trim_q === 6'd45 && mode8_q === 0, "trim_q/mode8_q taken at CONV");
+        check(trim_q === 8'd181 && mode8_q === 0, "trim_q/mode8_q taken at CONV");
         end_case();
 
         // --- 8-bit: full scale 255, 256 counts ---
         begin_case("convert8_codes");
         comps_low();
         comp[5] = 1;
-        convert(1, 6'd7);
+        convert(1, 8'd199);
         rise_at(0, t_code(2));
         rise_at(1, t_code(100));
         rise_at(2, t_code(254));
@@ -263,7 +263,7 @@ module tb_cw_ctrl;
         wait_done();
         exp_code = '{2, 100, 254, 255, 255, 0, 255, 3, 170, 190, 210, 230, 250, 255, 255, 255};
         read_expect();
-        check(trim_q === 6'd7 && mode8_q === 1, "trim_q/mode8_q taken at CONV (8-bit)");
+        check(trim_q === 8'd199 && mode8_q === 1, "trim_q/mode8_q taken at CONV (8-bit)");
         end_case();
 
         // --- ramp timing: wake-up with BUSY high, release WAKE + 2 cycles after S,
@@ -272,7 +272,7 @@ module tb_cw_ctrl;
         check(dut.WAKE == WAKE, $sformatf("the design's wake-up is %0d counts, the bench's %0d",
                                          dut.WAKE, WAKE));
         comps_low();
-        convert(0, 6'd20);
+        convert(0, 8'd80);
         #(tE0 - (WAKE - 1) * T - $realtime);
         check(BUSY === 1 && ramp_rst === 1, "wake-up starts: BUSY high, ramp held in reset");
         #(tE0 - 0.5 * T - $realtime);
@@ -290,34 +290,34 @@ module tb_cw_ctrl;
         // --- MODE8 and TRIM toggled mid-conversion: no effect ---
         begin_case("mode_trim_mid");
         comps_low();
-        convert(0, 6'd33);
+        convert(0, 8'd133);
         for (int k = 0; k < 16; k++) rise_at(k, t_code(60 * k + 7));
         cycles(100);
-        MODE8 = 1; TRIM = 6'd12;
+        MODE8 = 1; TRIM = 8'd200;
         cycles(300);                    // past the 8-bit end: must still run
-        check(BUSY === 1 && ramp_rst === 0 && mode8_q === 0 && trim_q === 6'd33,
+        check(BUSY === 1 && ramp_rst === 0 && mode8_q === 0 && trim_q === 8'd133,
               "MODE8/TRIM change mid-conversion changed the conversion");
-        MODE8 = 0; TRIM = 6'd0;
+        MODE8 = 0; TRIM = 8'd0;
         wait_done();
         for (int k = 0; k < 16; k++) exp_code[k] = 60 * k + 7;
         read_expect();
         // and the other way: 8-bit, MODE8 low mid-conversion
         comps_low();
-        convert(1, 6'd50);
+        convert(1, 8'd202);
         for (int k = 0; k < 16; k++) rise_at(k, t_code(15 * k + 4));
         cycles(50);
-        MODE8 = 0; TRIM = 6'd1;
+        MODE8 = 0; TRIM = 8'd1;
         wait_done();
         check($realtime < tE0 + 260 * T, "8-bit conversion ran past 256 counts");
         for (int k = 0; k < 16; k++) exp_code[k] = 15 * k + 4;
         read_expect();
-        check(mode8_q === 1 && trim_q === 6'd50, "mode8_q/trim_q held (8-bit)");
+        check(mode8_q === 1 && trim_q === 8'd202, "mode8_q/trim_q held (8-bit)");
         end_case();
 
         // --- edges during the read, ADDR on that cell: no change ---
         begin_case("edge_during_read");
         comps_low();
-        convert(1, 6'd32);
+        convert(1, 8'd128);
         rise_at(0, t_code(40));
         wait_done();
         ADDR = 4'd3;
@@ -339,17 +339,17 @@ module tb_cw_ctrl;
         // --- CONV again while busy: ignored ---
         begin_case("conv_while_busy");
         comps_low();
-        convert(0, 6'd9);
+        convert(0, 8'd37);
         for (int k = 0; k < 16; k++) rise_at(k, t_code(50 * k + 30));
         cycles(200);
-        CONV = 1; MODE8 = 1; TRIM = 6'd63;
+        CONV = 1; MODE8 = 1; TRIM = 8'd255;
         cycles(3);
         CONV = 0;
         wait_done();
         check($realtime > tE0 + 1024 * T, "second CONV shortened the conversion");
         for (int k = 0; k < 16; k++) exp_code[k] = 50 * k + 30;
         read_expect();
-        check(mode8_q === 0 && trim_q === 6'd9, "second CONV retook MODE8/TRIM");
+        check(mode8_q === 0 && trim_q === 8'd37, "second CONV retook MODE8/TRIM");
         MODE8 = 0;
         end_case();
 
@@ -357,7 +357,7 @@ module tb_cw_ctrl;
         begin_case("conv_held");
         comps_low();
         to_mid();
-        MODE8 = 1; TRIM = 6'd5; CONV = 1;
+        MODE8 = 1; TRIM = 8'd22; CONV = 1;
         wait (BUSY === 1'b1);
         wait (BUSY === 1'b0);
         cycles(20);
@@ -369,7 +369,7 @@ module tb_cw_ctrl;
         // --- glitches: a pulse that is gone at release, a pulse during the ramp ---
         begin_case("glitches");
         comps_low();
-        convert(0, 6'd32);
+        convert(0, 8'd128);
         pulse_at(0, tE0 - 2.5 * T, 1.2 * T);        // high at E(-2), low at E0: not forced
         rise_at(0, t_code(77));
         pulse_at(1, t_code(40), 2.0 * T);           // first edge counts, then low
@@ -383,7 +383,7 @@ module tb_cw_ctrl;
         // --- RST_N low mid-ramp: ramp_rst high at once, BUSY low, no X ---
         begin_case("reset_mid_ramp");
         comps_low();
-        convert(0, 6'd17);
+        convert(0, 8'd69);
         for (int k = 0; k < 8; k++) rise_at(k, t_code(10 * k + 5));
         cycles(300);
         #0.7;
@@ -391,7 +391,7 @@ module tb_cw_ctrl;
         #0.1;
         check(ramp_rst === 1 && BUSY === 0 && !$isunknown(o),
               "RST_N low mid-ramp: ramp_rst high, BUSY low, no X, without a clock edge");
-        check(trim_q === 6'd32 && mode8_q === 0 && D === 10'd0, "reset values mid-ramp");
+        check(trim_q === 8'd128 && mode8_q === 0 && D === 10'd0, "reset values mid-ramp");
         cycles(3);
         RST_N = 1;
         cycles(1);
@@ -399,7 +399,7 @@ module tb_cw_ctrl;
         cycles(4);
         // a conversion after the reset works
         comps_low();
-        convert(0, 6'd17);
+        convert(0, 8'd69);
         for (int k = 0; k < 16; k++) rise_at(k, t_code(3 * k + 2));
         wait_done();
         for (int k = 0; k < 16; k++) exp_code[k] = 3 * k + 2;
@@ -422,11 +422,11 @@ module tb_cw_ctrl;
         // --- back to back: the second conversion presets every cell ---
         begin_case("back_to_back");
         comps_low();
-        convert(1, 6'd3);
+        convert(1, 8'd14);
         for (int k = 0; k < 16; k++) rise_at(k, t_code(k + 2));
         wait_done();
         comps_low();
-        convert(1, 6'd4);
+        convert(1, 8'd16);
         for (int k = 0; k < 8; k++) rise_at(k, t_code(200 + k));
         wait_done();
         for (int k = 0; k < 16; k++) exp_code[k] = (k < 8) ? 200 + k : 255;
@@ -442,7 +442,7 @@ module tb_cw_ctrl;
             rst = ($urandom_range(9, 0) == 0);
             comps_low();
             for (int k = 0; k < 16; k++) if ($urandom_range(9, 0) == 0) comp[k] = 1;
-            convert(m8, $urandom_range(63, 0));
+            convert(m8, $urandom_range(255, 0));
             for (int k = 0; k < 16; k++) begin
                 kind = $urandom_range(99, 0);
                 if (kind < 10) continue;                                  // never / held from before
@@ -458,7 +458,7 @@ module tb_cw_ctrl;
                 cycles($urandom_range(n / 4, 1));
                 ADDR = $urandom_range(15, 0);
                 if ($urandom_range(3, 0) == 0) MODE8 = ~MODE8;
-                if ($urandom_range(3, 0) == 0) TRIM = $urandom_range(63, 0);
+                if ($urandom_range(3, 0) == 0) TRIM = $urandom_range(255, 0);
                 if ($urandom_range(5, 0) == 0) begin
                     CONV = 1; cycles(3); CONV = 0;
                 end

@@ -107,3 +107,40 @@ def test_bench_trips_states_and_margins(tmp_path, monkeypatch):
         cd.bench_trips("short", str(tmp_path), 100.0, 256, 0.1, 0.55, io.StringIO())
     with pytest.raises(m.MeasureError):
         cd.bench_trips("missing", str(tmp_path), 100.0, 256, 0.1, 0.55, io.StringIO())
+
+
+def _trim_levels(deck, prefix):
+    bits = re.findall(rf"^V{prefix}(\d) lv_{prefix}\d 0 {{(vdd|0)}}$", deck, re.M)
+    return sum(1 << int(b) for b, level in bits if level == "vdd"), len(bits)
+
+
+def _width(text, port):
+    hi, lo = re.search(rf"wire \[(\d+):(\d+)\] {port}\b", text).groups()
+    return int(hi) - int(lo) + 1
+
+
+def test_trim_is_8_bits_in_every_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    pins = " ".join(f"trim_q{b}" for b in range(8))
+    ramp = cd.ramp_deck("ramp", "h.spice", "n.spice", 181, False, 600.0, 1024)
+    assert _trim_levels(ramp, "q") == (181, 8)
+    assert pins in " ".join(ramp.split("\n+ "))
+
+    clock = cd.Clock(1.0, 500.0)
+    decks = {}
+    for control, prefix in (("logic", "t"), ("bench", "q")):
+        deck, _ = cd.channel_deck("chan", "h.spice", "n.spice", clock=clock, t_stop_ns=100.0,
+                                  vin_pwl=[(0, 0.3), (100, 0.3)], code=201, mode8=False,
+                                  t_conv_ns=140.0, counts=1024, control=control)
+        decks[control] = " ".join(deck.split("\n+ "))
+        assert _trim_levels(deck, prefix) == (201, 8)
+        assert pins in decks[control]
+
+    # the d_cosim lists against the wrapper's ports: ain and CCLK make din, aout is dout
+    cosim = open(os.path.join(os.path.dirname(__file__), "..", "rtl", "cw_ctrl_cosim.sv")).read()
+    ain = re.search(r"^ain \[([^\]]*)\]", decks["logic"], re.M).group(1).split()
+    aout = re.search(r"^aout \[[^\]]*\] \[([^\]]*)\]", decks["logic"], re.M).group(1).split()
+    assert len(ain) + 1 == _width(cosim, "din")
+    assert len(aout) == _width(cosim, "dout")
+    assert ain[20:28] == [f"trim{b}" for b in range(7, -1, -1)]
+    assert aout[11:19] == [f"qt{b}" for b in range(7, -1, -1)]

@@ -25,8 +25,8 @@ def test_read_figures_missing_and_garbled_fail():
 
 
 def linear_ramp(gain, start=0.1):
-    # end = start + gain * (16 + code): linear in the leg count
-    return lambda code: (start, start + gain * (16 + code))
+    # end = start + gain * (64 + code): linear in the leg current, in quarter units
+    return lambda code: (start, start + gain * (64 + code))
 
 
 def counted(run):
@@ -39,53 +39,62 @@ def counted(run):
 
 
 def test_pick_trim_known_answer_from_either_side():
-    # end(code) = 0.1 + 0.0095 (16 + c): 0.55 V lies at c = 31.37, so 31 (0.5465 V)
-    for first in (5, 20, 31, 32, 60):
-        run, calls = counted(linear_ramp(0.0095))
+    # end(code) = 0.1 + 2.375 mV (64 + c): 0.55 V lies at c = 125.5, so 125 (0.5489 V)
+    for first in (5, 80, 125, 126, 240):
+        run, calls = counted(linear_ramp(0.002375))
         code, start, end, tried = m.pick_trim(run, first=first)
-        assert code == 31
-        assert math.isclose(end, 0.1 + 0.0095 * 47)
-        assert tried[32][1] > m.RAMP_END_MAX_V          # the neighbour above was run
+        assert code == 125
+        assert math.isclose(end, 0.1 + 0.002375 * 189)
+        assert tried[126][1] > m.RAMP_END_MAX_V         # the neighbour above was run
         assert len(calls) <= 3 and len(set(calls)) == len(calls)
 
 
 def test_pick_trim_end_on_the_aim_is_taken():
-    ends = lambda c: (0.1, 0.55 + (c - 29) * 0.01)    # exactly 0.55 V at code 29
-    for first in (0, 29, 45):
-        assert m.pick_trim(ends, first=first)[0] == 29
+    ends = lambda c: (0.1, 0.55 + (c - 117) * 0.0025)   # exactly 0.55 V at code 117
+    for first in (0, 117, 180):
+        assert m.pick_trim(ends, first=first)[0] == 117
     # 0.1 mV past it: the code below
-    assert m.pick_trim(lambda c: (0.1, 0.5501 + (c - 29) * 0.008), first=29)[0] == 28
+    assert m.pick_trim(lambda c: (0.1, 0.5501 + (c - 117) * 0.002), first=117)[0] == 116
 
 
 def test_pick_trim_bent_line_settles():
     # end bends away from a line (finite output resistance): still bounded and right
-    bent = lambda c: (0.1, 0.1 + 0.0095 * (16 + c) - 2e-5 * c * c)
-    code, _, end, tried = m.pick_trim(bent, first=10)
+    bent = lambda c: (0.1, 0.1 + 0.002375 * (64 + c) - 1.25e-6 * c * c)
+    code, _, end, tried = m.pick_trim(bent, first=40)
     assert end <= 0.55 and bent(code + 1)[1] > 0.55
     assert len(tried) <= 5
 
 
+def test_pick_trim_step_at_a_leg_boundary():
+    # 5 mV steps and one of 12 mV where the 8 Iu leg takes over from the smaller ones
+    # (code 96), as the legs give at ff_hot: the search still lands
+    ends = lambda c: (0.1, 0.5 + 0.005 * (c - 88) + (0.007 if c >= 96 else 0.0))
+    code, _, end, tried = m.pick_trim(ends)
+    assert code == 96 and 0.54 <= end <= 0.55
+    assert len(tried) <= 5
+
+
 def test_pick_trim_top_code_and_factor_two():
-    code, _, end, _ = m.pick_trim(linear_ramp(0.0069))    # 0.1 + 65 x 6.9 mV = 0.5485 V
-    assert code == 49
+    code, _, end, _ = m.pick_trim(linear_ramp(0.001725))   # 0.1 + 260 x 1.725 mV = 0.5485 V
+    assert code == 196
     # a slow ramp whose top code still ends in 0.54-0.55 V
-    code, _, end, _ = m.pick_trim(linear_ramp(0.00565))
-    assert code == 63 and 0.54 <= end <= 0.55
-    # twice the current: code 7 (0.1 + 23 x 19.2 mV = 0.5416 V) against 31
-    assert m.pick_trim(linear_ramp(0.0192))[0] == 7
+    code, _, end, _ = m.pick_trim(linear_ramp(0.0014))
+    assert code == 255 and 0.54 <= end <= 0.55
+    # twice the current: code 29 (0.1 + 93 x 4.8 mV = 0.5464 V) against 125
+    assert m.pick_trim(linear_ramp(0.0048))[0] == 29
 
 
 def test_pick_trim_fails_with_figures():
     with pytest.raises(m.MeasureError, match="too coarse"):
-        m.pick_trim(linear_ramp(0.024))                 # steps of 24 mV: 0.532 or 0.556 V
+        m.pick_trim(lambda c: (0.1, 0.532 + 0.024 * (c - 100)), first=100)   # 0.532 or 0.556 V
     with pytest.raises(m.MeasureError):
         m.pick_trim(lambda c: (0.1, 0.6 - 0.001 * c))    # falling
     with pytest.raises(m.MeasureError):
-        m.pick_trim(linear_ramp(0.004))                  # can't reach 0.54 V at code 63
+        m.pick_trim(linear_ramp(0.001))                  # can't reach 0.54 V at code 255
     with pytest.raises(m.MeasureError):
-        m.pick_trim(linear_ramp(0.03))                   # past 0.55 V at code 0
+        m.pick_trim(linear_ramp(0.0075))                 # past 0.55 V at code 0
     with pytest.raises(m.MeasureError, match="start"):
-        m.pick_trim(lambda c: (0.2, 0.1 + 0.0095 * (16 + c)))
+        m.pick_trim(lambda c: (0.2, 0.1 + 0.002375 * (64 + c)))
     with pytest.raises(m.MeasureError):
         m.pick_trim(lambda c: (0.1, float("nan")))
     with pytest.raises(m.MeasureError):
