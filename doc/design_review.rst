@@ -34,8 +34,9 @@ simulations.
        1024 counts at ss_cold; no trim source; reset sinks the 8-bit current into vrst.
      - high
      - vrst = VCLR x 4/13 from a poly divider, MIM-decoupled; ramp current dumped during
-       reset; 6-bit trim I = Iu (16 + code) from the logic's register; a ramp-only trim
-       search in each command bench that needs a calibrated slope.
+       reset; 8-bit trim I = Iu (16 + code/4) from the logic's register (6 bits of whole
+       units in the first cut, whose ~20 mV step at ff_hot missed the 0.54-0.55 V window); a
+       trim search in each command bench that needs a calibrated slope.
      - span bench (CI, every corner): trim search in both modes prints its codes and the ramp
        at count 0 and at the last count.
    * - R3
@@ -170,8 +171,10 @@ named there.
      - high
      - The shift was taken apart by term with one-cell benches: the write switch's charge and
        the comparator's coupling (pedestal bench), the comparator's delay and offset
-       (trip_ramp bench). The spread about VCLR came from the tail's lag (C5) and goes with
-       it; the NMOS dummy switch (3.2 um) takes back the shift of the mode change below.
+       (trip_ramp bench). The NMOS dummy switch takes back the shift of the mode change
+       below. The spread about VCLR at the slow corners was the benches' own input: with high
+       poly the termination is ~62 ohm, and an EMF set for 50 ohm put IN at 0.105 and 0.544 V
+       at ss_hot. The benches now set the EMF from the termination's divider at the corner.
      - ``make shift`` (outside CI, four corners); span bench (CI): margin_mv >= 5 mV at every
        corner (a row of the project's configuration).
    * - C4

@@ -191,18 +191,53 @@ changed comparator in place of cw_comp:
     a step is ~13 mV, and a landing there is luck too. Not mended: the trim needs a finer
     step where the ramp runs fast (more fixed legs with a smaller unit, or a seventh bit in
     the logic's trim register), which changes cw_ramp and cw_ctrl. The capture and span
-    benches stop at ff_hot with these figures.
+    benches stop at ff_hot with these figures. Fix: the trim counts quarter units, TRIM<7:0>
+    and I = Iu (16 + code/4), with the old legs moved up two bits. The two new legs (1/4 and
+    1/2 Iu, and their 8-bit twins of 3/4 and 3/2 Iu) come from one 4 Iu stack that feeds 16
+    identical cascodes; 44 devices in all. A first try ratioed the cascodes by width, but in
+    weak inversion their threshold moves with W, and they gave 0.68-1.14 Iu for 1/4-3/2 Iu, so
+    the ramp's end fell from one code to the next. A step is now 4.8-5.1 mV at ff_hot and
+    3.1 mV at tt (ramp bench, 10- and 8-bit). Where a single-E leg takes over from a stack
+    (codes 31 to 32, 63 to 64, 127 to 128) the step is about 2.5 normal ones, 12.6 mV at ff_hot
+    from 31 to 32, because a series stack carries 3.5-7 % less than its share. The searches
+    found 21 (ff_hot), 72 (tt) and 179 (ss_cold), away from those codes.
 39. **Capture at tt reads the step 7.9 % low** (277.7 mV for 301.4 mV applied, capture bench,
     CI's run, extracted array, 496 ps a stage): the first cut read 1.13 % at a 12 ns write
     clock on the schematic, and the recording-mode cells read 2.68 % on that old bench. Which
     of the product's clock, the drawn array and the mode change brings the rest is not yet
-    separated. Listed, not mended.
+    separated. Cause: the capture reads its codes in LSB of the trim search's ramp, and that
+    search ran the ramp with BUSY high from the start, whereas the channel's ramp starts after
+    the wake-up. The two ramps ended 17 mV apart (0.545 and 0.562 V, code 19, 8-bit, tt). Fix:
+    the trim search runs the whole channel with BUSY raised WAKE + 2 counts before the release,
+    as the logic does. The held step at the release is now 299.3 mV for 301.4 mV applied and
+    the capture reads 3.48 % at tt (extracted array). Most of what is left comes in the
+    conversion: the low cells trip 13.8 mV above their held sample and the high cells 2.7 mV,
+    read against a straight line through the ramp's start and end (capture bench, tt).
 40. **Benches stopped at their record check.** The check wants the line's first pulse to be
     write-clock pulse 0; in 7 of the offset bench's 10 mismatch samples, in span at tt and in
     capture at ss_hot cell 0 first closed two periods late, so the synchroniser started in its
     stopped state. Its start depends on the operating point of the whole channel. The rows
     that need those runs are listed as not measured; the next step is a defined start for the
-    synchroniser in the benches (as the vcdl bench presets it), not a looser check.
+    synchroniser in the benches (as the vcdl bench presets it), not a looser check. Fix: every
+    whole-channel deck presets the synchroniser to its run state (q1 = q2 = 0), as the vcdl
+    bench does. The check stays as it was.
 41. **Setup slack of the logic -0.228 ns** at the flow's slow corner after the wake-up counter
-    was added to cw_ctrl (+0.196 ns before): its compare and decrement sit on one path. To be
-    registered a cycle ahead, as the sequencer's other flags are. Listed.
+    was added to cw_ctrl (+0.196 ns before): its compare and decrement sit on one path. Fix:
+    the wake-up counts up in two 4-bit halves, with the carry and the last count flagged a
+    cycle ahead. Setup slack +0.274 ns, hold +0.089 ns, no routing violation (flow), and the
+    logic bench has no failure.
+42. **Bench inputs off by the termination's tolerance.** In the span bench at ss_hot every
+    0.125 V cell was below the ramp's start and every 0.525 V cell past its end, at every
+    duty case. The benches set the generator's EMF to 2 V - VCM, which is right only for a
+    50 ohm termination. With high poly the termination is about 62 ohm, so IN sat at 0.105 and
+    0.544 V (a divider of 0.553 at ss_hot and 0.526 at ss_cold, against 0.5). The hold bench
+    slewed 5-10 % too fast for the same reason. Fix: each whole-channel bench and the hold
+    bench measure the divider at their corner (an operating point of cw_term) and set the EMF
+    from it, so IN takes the level. The channel digitizes the voltage at IN; the gain from a
+    50 ohm source's EMF to IN moves with the poly corner.
+43. **Bench CPU time.** 77 % of the time points of a 10-bit conversion fall in the record
+    (2-40 ns), where trtol=1 is needed: trtol=2 and 3 moved the held samples by up to 0.9 and
+    3.6 mV (0.325 V record, tt, extracted). The conversions now record one frame before the
+    converted one (0, 1 and 3 frames before it gave trips within 0.2 mV) and cap the solver's
+    step at 16 ns where no logic runs (4 ns before, trips 0.04 mV apart). One 0.325 V
+    conversion took 316 CPU-seconds before and 137 after, on a shared machine.

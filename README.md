@@ -35,7 +35,7 @@ and res_generic_po; the conversion logic is synthesisable SystemVerilog.
  WCLK o--[2-flop sync of RUN on WCLK fall]--[gate]--> cw_vcdl: 16 starved stages
  RUN  o--^                         VCTRL o--(V-to-I, floor current)--^  -> win/winb/clr<k>
  cw_bias: beta multiplier + start-up -> vbp, vbn, vbpc
- cw_ramp: cascoded PMOS legs Iu x (16 + trim<5:0>) (x4 in 8-bit mode) into 8 pF MIM,
+ cw_ramp: cascoded PMOS legs Iu x (16 + trim<7:0>/4) (x4 in 8-bit mode) into 8 pF MIM,
           current dumped during reset -> cw_rampbuf (two-stage Miller follower) -> ramp line
  CCLK (250 MHz) -> cw_ctrl (rtl/): Gray counter, 16 code latches, sequencing (with the
                   wake-up before each release), trim, read
