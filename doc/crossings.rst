@@ -78,7 +78,7 @@ floor) is a copy of the beta multiplier's, so we chose the supply and temperatur
 passive corners from its output current (``iout_ua`` of the bias testbench, with ``--at
 temp=85`` for 85 C). Fast devices with high passives give 3.29 uA at -40 C and 4.40 uA at 85 C,
 against 5.0 uA at tt, so the cold end is where their ramp is slowest. It still runs faster than
-at ss_cold (741 against 675 mV at the last count with code 63), where slow devices and high
+at ss_cold (747 against 680 mV at the last count with code 255), where slow devices and high
 passives give 3.08 uA. Slow devices with low passives give 4.81 uA at -40 C, 1.56 times
 ss_cold's 3.08 uA through equally slow devices. At 85 C the current is higher (6.35 uA), but
 the thresholds are lower and the comparator keeps 95.6 % of its tail current at the top of the
@@ -92,7 +92,7 @@ The table gives each figure at each crossing, with the limit it is held to. A li
 comes from a locked row of the specification. The others are the design intent, where no
 locked row names the figure: the comparator's trip error is held to 9 mV, the whole systematic
 shift that the span budget allows at each end, and both tail currents to the review's 90 % (R1).
-Misses are marked. The ramp rows use trim code 63 (the fastest ramp) for the start and the
+Misses are marked. The ramp rows use trim code 255 (the fastest ramp) for the start and the
 reachable end, and code 0 (the slowest) for the lowest end, so the trim range must straddle the
 0.54 to 0.55 V target at every crossing.
 
@@ -126,24 +126,24 @@ reachable end, and code 0 (the slowest) for the lowest end, so the trim range mu
      - **>= 1000**
      - 2625
      - 1019
-     - 1572
-     - 1930
+     - 1571
+     - 1931
      - 1175
      - 2048
      - 1390
-     - 2216
+     - 2215
      - 1778
    * - Bandwidth to hold, MHz (bandwidth)
      - **>= 600**
      - 1120
-     - 1499
-     - 2330
+     - 1573
+     - 2533
      - 1610
-     - 1367
-     - 1399
-     - 1181
-     - 1376
-     - 1553
+     - 1407
+     - 1446
+     - 1232
+     - 1438
+     - 1542
    * - Comparator trip error, 0.10-0.55 V, mV (trip_sweep)
      - <= 9
      - 1.1
@@ -182,7 +182,7 @@ reachable end, and code 0 (the slowest) for the lowest end, so the trim range mu
      - 28.7
      - 27.6
      - 25.6
-     - 28.7
+     - 28.6
      - 29.4
      - 27.7
      - 28.4
@@ -210,7 +210,7 @@ reachable end, and code 0 (the slowest) for the lowest end, so the trim range mu
      - 0.13
      - 0.10
      - 0.06
-   * - Ramp start, 10-bit, code 63, mV (ramp)
+   * - Ramp start, 10-bit, code 255, mV (ramp)
      - <= 110
      - 99.9
      - 99.9
@@ -221,18 +221,18 @@ reachable end, and code 0 (the slowest) for the lowest end, so the trim range mu
      - 99.9
      - 99.9
      - 99.9
-   * - Ramp end, 10-bit, code 63, mV (ramp)
+   * - Ramp end, 10-bit, code 255, mV (ramp)
      - >= 540
-     - 675
-     - 1394
-     - 1410
-     - 902
-     - 1160
-     - 946
-     - 1174
-     - 741
-     - 1046
-   * - Ramp start, 8-bit, code 63, mV (ramp)
+     - 680
+     - 1363
+     - 1420
+     - 908
+     - 1163
+     - 953
+     - 1171
+     - 747
+     - 1049
+   * - Ramp start, 8-bit, code 255, mV (ramp)
      - <= 110
      - 99.9
      - 99.9
@@ -243,17 +243,17 @@ reachable end, and code 0 (the slowest) for the lowest end, so the trim range mu
      - 99.9
      - 99.9
      - 99.9
-   * - Ramp end, 8-bit, code 63, mV (ramp)
+   * - Ramp end, 8-bit, code 255, mV (ramp)
      - >= 540
-     - 649
-     - 1429
-     - 1372
-     - 870
-     - 1118
-     - 917
+     - 654
+     - 1403
+     - 1382
+     - 876
+     - 1120
+     - 924
      - 1133
-     - 713
-     - 983
+     - 719
+     - 985
    * - Ramp end, 10-bit, code 0, mV (ramp)
      - <= 550
      - 217
@@ -294,7 +294,9 @@ both ends of the control window, the comparator trips at every level from 0.10 t
 buffer stays stable at both ends of the ramp, the ramp reaches past 0.54 V in both modes, and
 the bias starts from every start case.
 
-These figures ran on commit 00d5b05, and ``cells/`` had no uncommitted change at the time.
+These figures ran on commit 81257b2 (the recording-mode comparator and the 8-bit trim), and
+``cells/`` had no uncommitted change at the time. The first run, on commit 00d5b05 and the
+first cut's comparator, gave the same misses.
 
 Misses and close margins
 ------------------------
@@ -307,8 +309,10 @@ large bias current (ss_passive_low: 16.6 uA at 0.10 V, 11.4 uA at 0.55 V) and wh
 mirror sits under a fast PMOS pair (sf_cold: 13.6 uA to 9.5 uA). Note that the current left at
 0.55 V is still above ss_cold's 8.5 uA at both crossings, and the trip error stays below 2 mV,
 so the comparator still trips correctly. What the lost current costs is speed at the top of the
-span, where the tail must follow a rising sample (the ghost and span rows). The comparator is
-not changed here, because it is being reworked separately.
+span, where the tail must follow a rising sample (the ghost and span rows). The recording
+mode left the comparator's converting state as it was, and the sweep gives the same figures
+as on the first cut. The fix needs a tail bias with a lower saturation voltage on a line of its
+own, which is not built (listed in ``signoff/pending``).
 
 **Delay line slow end at ff_hot_lv** (1019 ps against at least 1000 ps). This is met, with a
 margin of 2 %. At the slow end the stage current is the floor current alone, a copy of the bias
@@ -363,8 +367,8 @@ Headroom sweeps at ss_cold
 --------------------------
 
 ``make sweeps`` runs the comparator's trip sweep and the buffer's follower sweep at ss_cold
-(1.62 V, -40 C), each over inputs from 0.10 to 0.55 V. The comparator is being reworked, so
-these figures record the comparator of commit 00d5b05. The target reruns both in under a
+(1.62 V, -40 C), each over inputs from 0.10 to 0.55 V. The figures are those of the crossings
+run above (commit 81257b2), whose ss_cold case is the same testbench. The target reruns both in under a
 minute, and ``make sweeps SWEEP_CORNERS="ss_cold sf_cold"`` adds corners.
 
 .. list-table::
