@@ -1,7 +1,7 @@
 """capture: the main function of cuewave on transistors, as a signoff command bench.
 
 At signoff's corner: the product's clock (VCTRL searched for 500 ps a stage on the
-delay line alone, WCLK at 16 stage delays), a trim search on the ramp alone (8-bit
+delay line alone, WCLK at 16 stage delays), a trim search on the whole channel's ramp (8-bit
 mode), then three runs of the whole channel with the logic in d_cosim, each: write,
 stop, one 8-bit conversion, read the 16 codes.
   zero:    0.125 V (a zero frame), then 0.175 V from t_sw on, in the last frame;

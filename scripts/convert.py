@@ -2,9 +2,10 @@
 benches offset and power (python3 scripts/convert.py offset|power).
 
 At signoff's corner or mismatch sample: the product's clock (VCTRL searched for 500 ps a
-stage on the delay line alone, WCLK at 16 stage delays) and a 10-bit trim search on the
-ramp alone, then the whole channel: a level written into all cells, stop, a 10-bit
-conversion released by the bench (no logic, whose power is not counted).
+stage on the delay line alone, WCLK at 16 stage delays), the termination's divider, and
+a 10-bit trim search on the ramp of the whole channel with nothing written; then the whole
+channel: a level written into all cells, stop, a 10-bit conversion released by the bench
+(no logic, whose power is not counted).
 
 offset writes 0.325 V and prints sigma_mv, the standard deviation (n - 1) over the 16
 cells of offset_k = ramp at comp_k's edge - the input at IN, before pedestal
@@ -12,10 +13,8 @@ subtraction, and mean_mv. It then writes and converts both span ends, 0.125 and 
 and prints ends_margin_mv, the least margin of any cell's trip inside the ramp at either
 end (negative where a cell reads 0 or full scale). The ends are converted at 10 bits too:
 the write takes most of a run's time, so 8 bits (with its own trim search) would save
-only a few per cent. The trim search runs the ramp alone, whose mismatch draw is not the
-channel's (the kit draws per device in netlist order), so the channel's own ramp may end
-a few mV off the search's: the top trips are judged against that run's ramp end, and
-never against more than 0.55 V.
+only a few per cent. The top trips are judged against the run's own ramp end, and never
+against more than 0.55 V.
 
 power writes 0.325 V and prints convert_mw, the mean VDD current over the conversion
 times VDD (the termination returns to VCM, the bench's logic levels have their own

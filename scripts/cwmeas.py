@@ -51,7 +51,7 @@ def _finite(name, v):
 
 
 def pick_trim(run, first=80, lo=0, hi=255, max_runs=5):
-    """Trim search on the ramp alone: the largest code whose ramp end is at or below
+    """Trim search on the ramp: the largest code whose ramp end is at or below
     RAMP_END_MAX_V. run(code) -> (start_v, end_v) simulates the ramp with that code
     (start one count after release, end at the last count).
 

@@ -1,7 +1,8 @@
 """span: the ends of the input span against the ramp, as a signoff command bench.
 
 At signoff's corner: the product's clock (VCTRL searched for 500 ps a stage on the
-delay line alone, WCLK at 16 stage delays), a trim search on the ramp alone in each mode
+delay line alone, WCLK at 16 stage delays), the termination's divider, a trim search on
+the whole channel's ramp in each mode
 (R2: the ramp must start at or below 0.11 V and end at 0.54-0.55 V at the last count in
 both modes), then the whole channel with WCLK high for 8, 8.5 and 9 stage delays (R9):
 0.125 V and then 0.525 V written into all cells, stop, an 8-bit conversion released by
