@@ -251,3 +251,12 @@ changed comparator in place of cw_comp:
     mended: the cure is a smaller |Vgs| in the follower's path (a tail bias of its own with a
     lower saturation voltage, as R1 also needs), not a size in this topology. Both rows stay
     listed at ss_cold.
+45. **R1: the comparator's current at the top of the range at ss_cold** (82.5 % at 0.55 V of
+    its value at 0.10 V, against 90 %; trip_sweep bench, schematic). Every mirror of vbp has the
+    reference's saturation voltage, so sizes alone move little. Three attempts on the trip
+    sweep at ss_cold, each alone: the tail source at W=32 L=4 (the same W/L, longer), 86.0 %;
+    the pair's well on the tail, 88.4 %; the pair at W=54, 89.6 %. The tail at W=32 L=4 with the
+    pair at W=54 gives 92.3 %, but it doubles the pair's gate load on the hold node and its
+    coupling to the tail, which the drift and ghost rows pay for, and the well on the tail
+    was given up once already for the ghost (25). Not taken. The trip error stays at 0.9-1.3 mV
+    in every case, so the comparator still trips where it should.
