@@ -13,26 +13,30 @@
 * ---- local bias from vbp: three copies of the vbp unit (W=4 L=2)
 XMB1 nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 ncy vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nb: NMOS diode, wide (W/L = 20) so every NMOS sink runs in weak inversion, Vdsat ~0.1 V
-XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* nb: NMOS diode, wide (W/L = 20) so every NMOS sink runs in weak inversion, Vdsat ~0.1 V.
+* Every nb device is L=2: the fold sinks' mismatch reaches the input ~2x (their gm over the
+* pair's), and at L=1 it moved the ramp's start by more than the pair did.
+XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * vcn: cascode gate = Vds of a sink replica (XNX, 20% wider than nb, so it sits ~2 Ut in
 * triode at 5 uA) + |Vgs| of a narrow diode (XNZ, 10x the cascodes' current density, so its
 * Vgs is ~n Ut ln(20) ~ 0.11 V above theirs): the fold nodes sit at ~0.15-0.2 V.
 XNZ ncy ncy ny VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNX ny nb VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNX ny nb VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * tail bias: a wide pfet diode (weak inversion, Vdsat ~0.1 V) fed 5 uA by an nb copy; the tail
 * copies it, so the tail needs ~0.15 V and not the ~0.3 V of an L=2 vbp device (R1 headroom)
-XNW pw nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNW pw nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPW pw pw VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ---- stage 1
 XPT tail pw VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* pair: W=30 L=0.15, 2.5 uA each (weak inversion), body on the tail (own n-well);
+* pair: W=60 L=0.3, 2.5 uA each (weak inversion), body on the tail (own n-well). The ramp
+* starts at vrst plus this stage's offset, ~5 mV sigma with a W=30 L=0.15 pair and L=1 sinks
+* and ~3.4 mV now (buffer alone, tt, 12 mismatch draws);
 * P1 takes in (+), P2 takes out (-)
-XP1 f2 in tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XP2 f1 out tail tail sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XP1 f2 in tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XP2 f1 out tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * fold sinks: nb copies, 5 uA each (2.5 from the pair + 2.5 for the cascode branch)
-XNS1 f1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNS2 f2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNS1 f1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNS2 f2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * NMOS cascodes, W/L = 20 at 2.5 uA
 XNC1 o1 ncy f1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNC2 o2 ncy f2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -41,7 +45,7 @@ XPL1 o1 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 XPL2 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ---- stage 2: 8 x the load pfet (20 uA at the same density: no systematic offset)
 XPO out o2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XNO out nb VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XNO out nb VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6
 * ---- Miller compensation: Cc ~1 pF MIM (22 x 22 um), Rz ~4.9 kohm poly (w=1 l=100)
 XCC o2 cz sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRZ cz out sky130_fd_pr__res_generic_po w=1 l=100
