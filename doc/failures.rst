@@ -260,3 +260,14 @@ changed comparator in place of cw_comp:
     coupling to the tail, which the drift and ghost rows pay for, and the well on the tail
     was given up once already for the ghost (25). Not taken. The trip error stays at 0.9-1.3 mV
     in every case, so the comparator still trips where it should.
+46. **Span ends under mismatch: the ramp's start moved with the buffer's offset.** In CI's
+    offset bench (tt, ten mismatch samples, extracted array) the ramp started at 0.094 to
+    0.110 V, 5.5 mV sigma about 0.1 V. In two samples one 0.125 V cell tripped 1 mV below the
+    start (code 0), and one sample stopped because its start was past R2's 0.11 V. The top held
+    21 mV or more in every sample. The start is vrst plus cw_rampbuf's input offset, and the
+    fold sinks (W=20 L=1, whose mismatch reaches the input at about twice their weight, their
+    gm over the pair's) and the W=30 L=0.15 pair made most of it. Fix: every nb device at L=2
+    (W doubled, the same W/L) and the pair at W=60 L=0.2. Phase margin 75-78 deg, gain margin
+    23-26 dB at the four corners (rampbuf bench). A first try with the pair at L=0.3 matched
+    no better, and its higher |Vgs| left the buffer's tail 88.7 % of its current at 0.55 V at
+    sf 1.62 V -40 C (follower sweep), under the 90 % that R1 asks.
