@@ -181,7 +181,9 @@ named there.
      - The span bench ran without mismatch, though 2-3 sigma of offset is most of the margin
        at each end.
      - high
-     - The offset bench's ten fixed-seed samples also convert 0.125 and 0.525 V.
+     - The offset bench's ten fixed-seed samples also convert 0.125 and 0.525 V. Their first
+       run showed that the ramp's start carries the buffer's offset (5.5 mV sigma), which took
+       the bottom margin in two samples; the buffer's sinks and pair were enlarged for it.
      - offset bench (CI, tt, 10 samples): span_margin_mismatch, every cell of every sample
        inside the ramp (a row of the project's configuration).
    * - C5
