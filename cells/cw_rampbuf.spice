@@ -28,13 +28,14 @@ XNW pw nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=8
 XPW pw pw VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ---- stage 1
 XPT tail pw VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* pair: W=60 L=0.2, 2.5 uA each (weak inversion), body on the tail (own n-well). The ramp
+* pair: W=60 L=0.3, 2.5 uA each (weak inversion), body on the tail (own n-well). The ramp
 * starts at vrst plus this stage's offset, ~5 mV sigma with a W=30 L=0.15 pair and L=1 sinks
-* and ~3.5 mV now (buffer alone, tt, 12 mismatch draws). L=0.3 matched no better and its
-* higher |Vgs| cost the tail 3 % of its current at 0.55 V (sf, 1.62 V, -40 C);
+* and ~3.4 mV now (buffer alone, tt, 12 mismatch draws). At L=0.2 one mismatch sample of the
+* offset bench put a 0.125 V cell below the ramp's start; L=0.3's higher |Vgs| costs the
+* tail 3 % of its current at 0.55 V instead (sf, 1.62 V, -40 C: 88.7 %);
 * P1 takes in (+), P2 takes out (-)
-XP1 f2 in tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XP2 f1 out tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XP1 f2 in tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XP2 f1 out tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * fold sinks: nb copies, 5 uA each (2.5 from the pair + 2.5 for the cascode branch)
 XNS1 f1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNS2 f2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58

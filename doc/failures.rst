@@ -267,7 +267,10 @@ changed comparator in place of cw_comp:
     21 mV or more in every sample. The start is vrst plus cw_rampbuf's input offset, and the
     fold sinks (W=20 L=1, whose mismatch reaches the input at about twice their weight, their
     gm over the pair's) and the W=30 L=0.15 pair made most of it. Fix: every nb device at L=2
-    (W doubled, the same W/L) and the pair at W=60 L=0.2. Phase margin 75-78 deg, gain margin
-    23-26 dB at the four corners (rampbuf bench). A first try with the pair at L=0.3 matched
-    no better, and its higher |Vgs| left the buffer's tail 88.7 % of its current at 0.55 V at
-    sf 1.62 V -40 C (follower sweep), under the 90 % that R1 asks.
+    (W doubled, the same W/L) and the pair at W=60 L=0.3. The start now spans 0.096 to
+    0.107 V (3.8 mV sigma), every cell of every sample trips inside the ramp (1.47 mV at
+    least), and the offset sigma is 2.70-4.67 mV (offset bench, tt, ten samples). Phase margin
+    74-78 deg, gain margin 22-24 dB at the four corners (rampbuf bench). The cost: the pair's
+    higher |Vgs| leaves the buffer's tail 88.7 % of its current at 0.55 V at sf 1.62 V -40 C
+    (follower sweep, a crossing), under the 90 % that R1 asks. A pair at W=60 L=0.2 kept 92 %
+    there, but in one mismatch sample a 0.125 V cell tripped below the ramp's start.
