@@ -168,48 +168,48 @@ reachable end, and code 0 (the slowest) for the lowest end, so the trim range mu
      - 68.7 missed
    * - Buffer phase margin, deg (rampbuf)
      - **>= 60**
-     - 81.7
-     - 81.0
-     - 80.1
-     - 81.3
-     - 81.9
-     - 80.7
-     - 81.4
-     - 82.4
-     - 79.4
+     - 77.4
+     - 74.0
+     - 74.1
+     - 76.8
+     - 75.4
+     - 75.7
+     - 74.5
+     - 77.9
+     - 74.3
    * - Buffer gain margin, dB (rampbuf)
      - **>= 10**
-     - 28.7
-     - 27.6
-     - 25.6
-     - 28.6
-     - 29.4
-     - 27.7
-     - 28.4
-     - 29.4
-     - 26.8
+     - 24.4
+     - 22.8
+     - 22.2
+     - 24.2
+     - 24.4
+     - 23.2
+     - 23.6
+     - 24.8
+     - 22.5
    * - Buffer tail current, least % of its largest (follower_sweep)
      - >= 90
-     - 93.8
-     - 96.1
-     - 95.4
-     - 93.8
-     - 95.8
-     - 94.4
-     - 96.1
+     - 91.4
+     - 94.7
+     - 94.0
+     - 88.7 missed
      - 94.5
-     - 93.8
+     - 92.3
+     - 95.0
+     - 91.7
+     - 90.5
    * - Buffer follower error, largest, mV (follower_sweep)
      - none
+     - 0.04
+     - 0.06
+     - 0.06
+     - 0.03
+     - 0.04
+     - 0.06
      - 0.07
-     - 0.12
-     - 0.09
      - 0.06
-     - 0.09
-     - 0.09
-     - 0.13
-     - 0.10
-     - 0.06
+     - 0.03
    * - Ramp start, 10-bit, code 255, mV (ramp)
      - <= 110
      - 99.9
@@ -223,41 +223,41 @@ reachable end, and code 0 (the slowest) for the lowest end, so the trim range mu
      - 99.9
    * - Ramp end, 10-bit, code 255, mV (ramp)
      - >= 540
-     - 680
-     - 1363
-     - 1420
-     - 908
-     - 1163
-     - 953
-     - 1171
-     - 747
-     - 1049
+     - 677
+     - 1235
+     - 1253
+     - 804
+     - 1087
+     - 889
+     - 1146
+     - 742
+     - 874
    * - Ramp start, 8-bit, code 255, mV (ramp)
      - <= 110
      - 99.9
      - 99.9
-     - 99.8
      - 99.9
      - 99.9
+     - 100.0
      - 99.9
      - 99.9
      - 99.9
      - 99.9
    * - Ramp end, 8-bit, code 255, mV (ramp)
      - >= 540
-     - 654
-     - 1403
-     - 1382
-     - 876
-     - 1120
-     - 924
-     - 1133
-     - 719
-     - 985
+     - 652
+     - 1164
+     - 1192
+     - 747
+     - 1027
+     - 837
+     - 1096
+     - 714
+     - 811
    * - Ramp end, 10-bit, code 0, mV (ramp)
      - <= 550
      - 217
-     - 409
+     - 410
      - 368
      - 264
      - 318
@@ -295,8 +295,10 @@ buffer stays stable at both ends of the ramp, the ramp reaches past 0.54 V in bo
 the bias starts from every start case.
 
 These figures ran on commit 81257b2 (the recording-mode comparator and the 8-bit trim), and
-``cells/`` had no uncommitted change at the time. The first run, on commit 00d5b05 and the
-first cut's comparator, gave the same misses.
+``cells/`` had no uncommitted change at the time. The buffer and ramp rows ran again on commit
+b1ea515, after cw_rampbuf's pair and sinks were enlarged for offset (its devices are those of
+the final commit). The first run, on commit 00d5b05 and the first cut's comparator, gave the
+same comparator misses.
 
 Misses and close margins
 ------------------------
@@ -313,6 +315,12 @@ span, where the tail must follow a rising sample (the ghost and span rows). The 
 mode left the comparator's converting state as it was, and the sweep gives the same figures
 as on the first cut. The fix needs a tail bias with a lower saturation voltage on a line of its
 own, which is not built (listed in ``signoff/pending``).
+
+**Buffer tail current at sf_cold** (88.7 % against 90 %). The buffer's pair grew to W=60
+L=0.3 to hold the ramp's start under mismatch, and its higher |Vgs| puts the tail nearer VDD
+at a 0.55 V input. The follower error stays at 0.03 mV there. A pair at L=0.2 kept 92 %, but
+let one mismatch sample of the offset bench put a cell below the ramp's start, and the span
+row at typical weighs more than this intent at one crossing.
 
 **Delay line slow end at ff_hot_lv** (1019 ps against at least 1000 ps). This is met, with a
 margin of 2 %. At the slow end the stage current is the floor current alone, a copy of the bias
@@ -368,7 +376,7 @@ Headroom sweeps at ss_cold
 
 ``make sweeps`` runs the comparator's trip sweep and the buffer's follower sweep at ss_cold
 (1.62 V, -40 C), each over inputs from 0.10 to 0.55 V. The figures are those of the crossings
-run above (commit 81257b2), whose ss_cold case is the same testbench. The target reruns both in under a
+run above (commits 81257b2 and, for the buffer, b1ea515), whose ss_cold case is the same testbench. The target reruns both in under a
 minute, and ``make sweeps SWEEP_CORNERS="ss_cold sf_cold"`` adds corners.
 
 .. list-table::
@@ -385,13 +393,13 @@ minute, and ``make sweeps SWEEP_CORNERS="ss_cold sf_cold"`` adds corners.
      - 82.5 %, missed (10.3 uA at 0.10 V, 8.5 uA at 0.55 V)
    * - Buffer follower error, largest (follower_err_max_mv)
      - none
-     - 0.066 mV
+     - 0.044 mV
    * - Buffer follower error, spread over the range (follower_err_span_mv)
      - none
-     - 0.045 mV
+     - 0.033 mV
    * - Buffer tail current, least % of its largest (tail_min_pct)
      - >= 90 %
-     - 93.8 % (2.87 uA at 0.10 V, 2.69 uA at 0.55 V)
+     - 91.4 % (2.81 uA at 0.10 V, 2.57 uA at 0.55 V)
 
 Running them
 ------------

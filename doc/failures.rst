@@ -270,7 +270,7 @@ changed comparator in place of cw_comp:
     (W doubled, the same W/L) and the pair at W=60 L=0.3. The start now spans 0.096 to
     0.107 V (3.8 mV sigma), every cell of every sample trips inside the ramp (1.47 mV at
     least), and the offset sigma is 2.70-4.67 mV (offset bench, tt, ten samples). Phase margin
-    74-78 deg, gain margin 22-24 dB at the four corners (rampbuf bench). The cost: the pair's
+    74-78 deg, gain margin 22-25 dB at the four corners (rampbuf bench). The cost: the pair's
     higher |Vgs| leaves the buffer's tail 88.7 % of its current at 0.55 V at sf 1.62 V -40 C
     (follower sweep, a crossing), under the 90 % that R1 asks. A pair at W=60 L=0.2 kept 92 %
     there, but in one mismatch sample a 0.125 V cell tripped below the ramp's start.
