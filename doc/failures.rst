@@ -203,16 +203,16 @@ changed comparator in place of cw_comp:
     found 21 (ff_hot), 72 (tt) and 179 (ss_cold), away from those codes.
 39. **Capture at tt reads the step 7.9 % low** (277.7 mV for 301.4 mV applied, capture bench,
     CI's run, extracted array, 496 ps a stage): the first cut read 1.13 % at a 12 ns write
-    clock on the schematic, and the recording-mode cells read 2.68 % on that old bench. Which
-    of the product's clock, the drawn array and the mode change brings the rest is not yet
-    separated. Cause: the capture reads its codes in LSB of the trim search's ramp, and that
+    clock on the schematic, and the recording-mode cells read 2.68 % on that old bench.
+    Cause: the capture reads its codes in LSB of the trim search's ramp, and that
     search ran the ramp with BUSY high from the start, whereas the channel's ramp starts after
     the wake-up. The two ramps ended 17 mV apart (0.545 and 0.562 V, code 19, 8-bit, tt). Fix:
     the trim search runs the whole channel with BUSY raised WAKE + 2 counts before the release,
     as the logic does. The held step at the release is now 299.3 mV for 301.4 mV applied and
-    the capture reads 3.48 % at tt (extracted array). Most of what is left comes in the
-    conversion: the low cells trip 13.8 mV above their held sample and the high cells 2.7 mV,
-    read against a straight line through the ramp's start and end (capture bench, tt).
+    the capture reads 3.48 % at tt (extracted array; 2.93 % in CI's run, with the buffer of
+    46). Most of what is left comes in the conversion: the low cells trip 13.8 mV above their
+    held sample and the high cells 2.7 mV, read against a straight line through the ramp's
+    start and end (capture bench, tt).
 40. **Benches stopped at their record check.** The check wants the line's first pulse to be
     write-clock pulse 0; in 7 of the offset bench's 10 mismatch samples, in span at tt and in
     capture at ss_hot cell 0 first closed two periods late, so the synchroniser started in its
@@ -241,8 +241,8 @@ changed comparator in place of cw_comp:
     converted one (0, 1 and 3 frames before it gave trips within 0.2 mV) and cap the solver's
     step at 16 ns where no logic runs (4 ns before, trips 0.04 mV apart). One 0.325 V
     conversion took 316 CPU-seconds before and 137 after, on a shared machine.
-44. **Ghost and drift at ss_cold** (ghost 2.74 LSB, capture bench, extracted; drift 1.33 LSB,
-    hold bench, schematic). At 1.62 V and -40 C the follower's |Vgs| is about 1.08 V, so a
+44. **Ghost and drift at ss_cold** (ghost 3.19 LSB in CI's run, 2.74 before the buffer's
+    change in 46, capture bench, extracted; drift 1.33 LSB, hold bench, schematic). At 1.62 V and -40 C the follower's |Vgs| is about 1.08 V, so a
     0.36 V sample puts the tail at 1.44 V, and the tail source and the boost keep 0.18 and
     0.17 V, both in triode. After the close the tail settles by a further 4 mV over 5 ns and
     vbp by 3 mV, and the sample follows through M1's gate-source capacitance by 0.6 mV

@@ -33,7 +33,7 @@ def main(src, png):
     ax.axvspan(-1.5, 1.5, color="C1", alpha=0.12, label="1.5 ns guard")
     ax.set_xlabel("sample instant - edge (ns)")
     ax.set_ylabel("mV (8-bit codes x 1.76 mV + 175)")
-    ax.set_title(f"cuewave capture at {r['corner']}, schematic (capture bench)", fontsize=9)
+    ax.set_title(f"cuewave capture at {r['corner']}, extracted array (capture bench)", fontsize=9)
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(alpha=0.3)
     fig.tight_layout()

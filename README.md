@@ -47,14 +47,14 @@ an end dummy each side), `cw_vcdl` (with `cw_vsync`, `cw_dstage`, `cw_tap`), `cw
 
 ## Results
 
-The table is CI's own, from `.ci/run` in a clean clone with an empty HOME of commit edee489,
+The table is CI's own, from `.ci/run` in a clean clone with an empty HOME of commit fd302b8,
 whose circuits, benches and scripts are the ones here (every run leaves the same tables in
-`build/signoff/cuewave/spec/table.md` and `build/signoff/cw_array/spec/table.md`). Benches that hold cw_array simulate the drawn array, extracted
-(capacitance only): bandwidth, offset, capture with its ghost figure, span, and the array's
-own row. The other blocks are schematic with estimated wire loads, and so are the one-cell
-hold bench and the noise bench's comparator and buffer. Nothing here is from the model,
-which is not built yet. Worst corner over tt, ss_cold, ss_hot and ff_hot unless the row
-names fewer.
+`build/signoff/cuewave/spec/table.md` and `build/signoff/cw_array/spec/table.md`). Benches
+that hold cw_array simulate the drawn array, extracted (capacitance only): bandwidth, offset,
+capture with its ghost figure, span, and the array's own row. The other blocks are schematic
+with estimated wire loads, and so are the one-cell hold bench and the noise bench's comparator
+and buffer. Nothing here is from the model, which is not built yet. Worst corner over tt,
+ss_cold, ss_hot and ff_hot unless the row names fewer.
 
 | row | limit | worst figure (corner) | status in CI |
 |---|---|---|---|
@@ -62,37 +62,36 @@ names fewer.
 | delay per stage at the slow end of the control range (schematic with estimated wire loads) | at least 1000 ps | 1270.8 ps (ff_hot) | met on the schematic |
 | -3 dB bandwidth from a 50 ohm source to the held sample, worst input level (extracted array) | at least 600 MHz | 922.15 MHz (ss_hot) | met on the schematic |
 | stretch: bandwidth of at least 1 GHz | at least 1000 MHz | 922.15 MHz (ss_hot) | missed on the schematic (stretch) |
-| input-referred noise of a held sample through ramp buffer and comparator: .noise estimate plus kT/C | at most 600 uV rms | 451.08 uV rms (ff_hot) | met on the schematic |
-| cell-to-cell offset sigma over the 16 cells before pedestal subtraction, each mismatch sample (extracted array) | at most 8 mV | none | not measured |
+| input-referred noise of a held sample through ramp buffer and comparator: .noise estimate plus kT/C | at most 600 uV rms | 426.97 uV rms (ff_hot) | met on the schematic |
+| cell-to-cell offset sigma over the 16 cells before pedestal subtraction, each mismatch sample (extracted array) | at most 8 mV | 4.6699 mV (tt sample 2) | met on the schematic |
 | ramp INL over the 0.45 V range at 10 bits, on the model fed by this corner's block simulations | at most 3 LSB | none | not measured |
 | stretch: ramp INL of at most 1 LSB | at most 1 LSB | none | not measured (stretch) |
-| supply power while converting, transistors, without termination and logic | at most 2 mW | 0.8361 mW (tt) | met on the schematic |
-| a fast edge captured by the 16 cells and converted with the ramp at 256 counts: step amplitude error | at most 5 % | 7.8591 % (tt) | missed on the schematic |
-| the same capture at every corner | at most 10 % | none | not measured |
-| ramp buffer loop, loaded by the 16 comparators and the ramp line | at least 60 deg | 81.048 deg (ff_hot) | met on the schematic |
-| ramp buffer loop, loaded by the 16 comparators and the ramp line | at least 10 dB | 26.299 dB (ff_hot) | met on the schematic |
+| supply power while converting, transistors, without termination and logic | at most 2 mW | 0.8368 mW (tt) | met on the schematic |
+| a fast edge captured by the 16 cells and converted with the ramp at 256 counts: step amplitude error | at most 5 % | 2.9302 % (tt) | met on the schematic |
+| the same capture at every corner | at most 10 % | 7.6363 % (ss_cold) | met on the schematic |
+| ramp buffer loop, loaded by the 16 comparators and the ramp line | at least 60 deg | 73.882 deg (ff_hot) | met on the schematic |
+| ramp buffer loop, loaded by the 16 comparators and the ramp line | at least 10 dB | 21.875 dB (ff_hot) | met on the schematic |
 | beta-multiplier reference: worst time to 95% of its final current over its start cases | at most 10 us | 0.63529 us (ss_hot) | met on the schematic |
 | input-to-code gain of the model against the transistors at the same corner | at most 1 % | none | not measured |
-| self-checking bench around the model, and the reset test in Icarus that fails on any unknown output | at most 0  | 0 (tt) | met |
-| worst setup slack at the flow's slow and fast corners with a 5% derate | at least 0 ns | -0.22764 ns (tt) | missed |
-| worst hold slack at the flow's slow and fast corners with a 5% derate | at least 0 ns | 0.10927 ns (tt) | met |
-| routing, design-rule and antenna violations after the kit's stock flow | at most 0  | 0 (tt) | met |
-| a sample written while the input slews at 0.6 mV/ps moves by at most one 10-bit LSB from 0.2 to 5 ns after its window closes, both slopes (one cell, schematic) | at most 1 LSB | 1.3888 LSB (ss_cold) | missed on the schematic |
-| clear-before-write: what a cell holds after a full-scale frame and after a zero frame differs by at most one 10-bit LSB | at most 1 LSB | none | not measured |
-| 0.125 and 0.525 V samples trip at least 5 mV inside the ramp's ends, every cell, WCLK duty 45/50/55 % (R2, R9, R11) | at least 5 mV | none | not measured |
-| 0.125 and 0.525 V samples trip inside the ramp's ends, every cell of every mismatch sample: no code 0 or full scale | at least 0 mV | none | not measured |
-| cw_array (signoff/cw_array.toml): held sample less the input it was written from, when the ramp reaches it, at 0.125 and 0.525 V, worst cell (extracted array) | at most 9 mV | 3.4168 mV (ff_hot) | met; DRC, LVS and extraction pass |
+| self-checking bench around the model, and the reset test in Icarus that fails on any unknown output | at most 0 | 0 (tt) | met |
+| worst setup slack at the flow's slow and fast corners with a 5% derate | at least 0 ns | 0.21343 ns (tt) | met |
+| worst hold slack at the flow's slow and fast corners with a 5% derate | at least 0 ns | 0.11639 ns (tt) | met |
+| routing, design-rule and antenna violations after the kit's stock flow | at most 0 | 0 (tt) | met |
+| a sample written while the input slews at 0.6 mV/ps moves by at most one 10-bit LSB from 0.2 to 5 ns after its window closes, both slopes (one cell, schematic) | at most 1 LSB | 1.3273 LSB (ss_cold) | missed on the schematic |
+| clear-before-write: what a cell holds after a full-scale frame and after a zero frame differs by at most one 10-bit LSB | at most 1 LSB | 3.1912 LSB (ss_cold) | missed on the schematic |
+| 0.125 and 0.525 V samples trip at least 5 mV inside the ramp's ends, every cell, WCLK high for 8, 8.5 and 9 stage delays (R2, R9, R11) | at least 5 mV | 12.678 mV (ff_hot) | met on the schematic |
+| 0.125 and 0.525 V samples trip inside the ramp's ends, every cell of every mismatch sample: no code 0 or full scale | at least 0 mV | 1.468 mV (tt sample 1) | met on the schematic |
+| cw_array (signoff/cw_array.toml): held sample less the input it was written from, when the ramp reaches it, at 0.125 and 0.525 V, worst cell (extracted array) | at most 9 mV | 3.4168 mV (ff_hot) | met |
 
 signoff marks a row "on the schematic" while any block of its bench is schematic; the rows
 of cw_array (bandwidth, offset, capture, ghost, span) ran on the extracted array, with the
 termination, line, bias, ramp and buffer still schematic.
 
-
 What is not met, not measured or not built stands in `signoff/pending` with its reason and
-best figure. Several rows that the first cut met at a 12 ns write clock on the schematic are
-now missed or not measured at the product's clock on the drawn array: the capture at tt
-(7.9 % against 5 %), and capture, ghost and span at the corners where their runs stopped.
-The causes are listed there, and they are the next work.
+best figure. Two rows of the project are missed at ss_cold alone: the ghost (3.19 LSB) and the
+drift after the close (1.33 LSB). At 1.62 V and -40 C the comparator's follower needs about
+1.08 V of |Vgs|, so for the upper samples its tail and boost run in triode. The model's rows
+(ramp INL, gain) wait for the model.
 
 ### The array
 
@@ -109,28 +108,30 @@ reaches it.
 
 ### Bench minutes in CI
 
-Each run is one ngspice thread; the figures are each run's span from its folder's files, in
-the clean-clone run above, with the machine partly shared by other simulations, so they are
-upper bounds of CPU time. They are far over the budget of 150 CPU-minutes and 30 minutes on
-8 cores (listed in `signoff/pending`): the offset bench's ten mismatch samples, each three
-whole-channel conversions at the product's clock, and the capture and span benches at four
-corners make up nine tenths.
+Each run is one ngspice thread; the figures are each run's span from its folder's files in
+the clean-clone run above, which had the machine to itself, so they are close to its CPU time
+(277 CPU-minutes of user time in all, flow and tests included). They are over the aim of 150
+CPU-minutes and 30 minutes on 8 cores (listed in `signoff/pending`). The offset bench's ten
+mismatch samples, each three whole-channel conversions at the product's clock, and the span
+and capture benches at four corners make up nine tenths. Most of a conversion's time is its
+record, at the solver tolerance that the held samples need (`doc/failures.rst`, 43); the first
+run at the product's clock took 400 run-minutes.
 
 | bench | runs | minutes |
 |---|---|---|
-| bandwidth | 4 | 1.0 |
-| bias | 4 | 0.3 |
-| capture | 4 | 56.8 |
-| flow | 1 | 12.4 |
-| hold | 4 | 5.3 |
-| logic | 1 | 0.6 |
-| noise | 3 | 12.0 |
-| offset | 10 | 212.4 |
-| power | 1 | 12.1 |
-| rampbuf | 4 | 0.5 |
-| span | 4 | 82.8 |
-| vcdl | 4 | 4.1 |
-| all of cuewave.toml | | 400.3 |
+| bandwidth | 4 | 0.9 |
+| bias | 4 | 0.1 |
+| capture | 4 | 54.2 |
+| flow | 1 | 9.1 |
+| hold | 4 | 2.4 |
+| logic | 1 | 0.3 |
+| noise | 3 | 11.9 |
+| offset | 10 | 111.3 |
+| power | 1 | 4.5 |
+| rampbuf | 4 | 0.2 |
+| span | 4 | 75.2 |
+| vcdl | 4 | 3.9 |
+| all of cuewave.toml | | 274.0 |
 
 ![capture at tt](doc/plots/capture_tt.png)
 
@@ -138,8 +139,8 @@ The captured edge at typical (`doc/plots/capture_tt.png`, drawn by `scripts/plot
 from the capture bench's `capture.json` of the CI run above; extracted array, the line at
 496 ps a stage): a 0.3 V step with a 100 ps edge through 50 ohm, placed between cells 7 and 8
 of the last frame, read as 8-bit codes less the pedestal run's codes. Cells within 1.5 ns of
-the edge are left out of the step figure (design review R10). The step reads 7.9 % low
-there, a miss listed in `signoff/pending`.
+the edge are left out of the step figure (design review R10). The step reads 291.2 mV for
+300.0 mV applied, 2.93 % low.
 
 ## Set-up on a fresh machine
 
@@ -159,11 +160,9 @@ project needs and does not contain. Both commands below install the Python packa
 
       bash .ci/run
 
-On this machine (8 cores) `.ci/run` took 1 h 17 min in a clean clone with an empty HOME, 321
-CPU-minutes of user time, against an aim of 30 minutes and 150 CPU-minutes (listed in
-`signoff/pending`). cw_array ended SIGNOFF PASS. cuewave ended SIGNOFF FAIL in that run
-because its pending list did not yet hold every row that failed there; the list now holds
-exactly those ten rows, so the same run ends SIGNOFF OPEN. No second whole run was made.
+On this machine (8 cores) `.ci/run` took 47.6 minutes in a clean clone with an empty HOME,
+277 CPU-minutes of user time, against an aim of 30 minutes and 150 CPU-minutes (listed in
+`signoff/pending`). cw_array ended SIGNOFF PASS and cuewave SIGNOFF OPEN.
 
 `signoff run` ends with its verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, with its reason.
