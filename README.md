@@ -48,7 +48,8 @@ an end dummy each side), `cw_vcdl` (with `cw_vsync`, `cw_dstage`, `cw_tap`), `cw
 ## Results
 
 The table is CI's own, from `.ci/run` in a clean clone with an empty HOME of commit fd302b8,
-whose circuits, benches and scripts are the ones here (every run leaves the same tables in
+whose circuits, benches and scripts are the ones here; later commits changed documents, the
+reasons in the pending list and a plot's title (every run leaves the same tables in
 `build/signoff/cuewave/spec/table.md` and `build/signoff/cw_array/spec/table.md`). Benches
 that hold cw_array simulate the drawn array, extracted (capacitance only): bandwidth, offset,
 capture with its ghost figure, span, and the array's own row. The other blocks are schematic
