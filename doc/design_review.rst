@@ -21,14 +21,16 @@ simulations.
      - PMOS input pairs of comparator and ramp buffer at ss_cold, 1.62 V, input 0.55 V: a
        long-channel pfet_01v8 pair would need its tail node above VDD.
      - high
-     - Short (0.18 um comparator, 0.15 um buffer), wide (27-30 um) pairs in weak inversion.
+     - Short (0.18 um comparator, 0.3 um buffer), wide (27-60 um) pairs in weak inversion.
        The buffer's pair has its own n-well tied to its common source; the comparator's well
-       is on VDD (see S1), which costs ~30 mV of headroom at the top of the range.
+       is on VDD (see S1), which costs ~30 mV of headroom at the top of the range. Three
+       attempts at the comparator's tail are recorded in the design failures (45).
      - ``make sweeps`` (benches/trip_sweep.sp and benches/follower_sweep.sp at ss_cold; outside
        CI). Run: trip error 1.1 mV at most over 0.10-0.55 V; the comparator's tail current
        falls to 82 % of its value at 0.10 V at 0.55 V, a miss against the review's 90 %
        (listed in signoff/pending); 70.0 % at sf 1.62 V -40 C and 68.7 % at ss 1.62 V -40 C with
-       low passives (``make crossings``). The span bench's trips at 0.525 V at every corner (CI).
+       low passives (``make crossings``). The buffer's tail keeps 88.7 % at sf 1.62 V -40 C
+       since its pair grew for offset. The span bench's trips at 0.525 V at every corner (CI).
    * - R2
      - Ramp start and slope move with the bias over corners; a mid trim can't reach 0.55 V in
        1024 counts at ss_cold; no trim source; reset sinks the 8-bit current into vrst.
