@@ -242,9 +242,9 @@ changed comparator in place of cw_comp:
     step at 16 ns where no logic runs (4 ns before, trips 0.04 mV apart). One 0.325 V
     conversion took 316 CPU-seconds before and 137 after, on a shared machine.
 44. **Ghost and drift at ss_cold** (ghost 3.19 LSB in CI's run, 2.74 before the buffer's
-    change in 46, capture bench, extracted; drift 1.33 LSB, hold bench, schematic). At 1.62 V and -40 C the follower's |Vgs| is about 1.08 V, so a
-    0.36 V sample puts the tail at 1.44 V, and the tail source and the boost keep 0.18 and
-    0.17 V, both in triode. After the close the tail settles by a further 4 mV over 5 ns and
+    change in 46, capture bench, extracted; drift 1.33 LSB, hold bench, schematic). At 1.62 V
+    and -40 C the follower's |Vgs| is about 1.08 V, so a 0.36 V sample puts the tail at 1.44 V,
+    and the tail source and the boost keep 0.18 and 0.17 V, both in triode. After the close the tail settles by a further 4 mV over 5 ns and
     vbp by 3 mV, and the sample follows through M1's gate-source capacitance by 0.6 mV
     (hold bench, falling input, ss_cold). The ghost's cell-to-cell scatter at ss_cold (0.1 to
     1.2 mV between the zero and full runs) has not been separated from the solver's. Not
