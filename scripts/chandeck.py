@@ -177,7 +177,7 @@ def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts):
     counts too: with busy high from the start the ramp ended 6.9 mV lower (10-bit, code
     18, tt, extracted array, the span bench's trim search)."""
     t_end = t_rel_ns + counts * CCLK_NS
-    t_busy = round(t_rel_ns - (WAKE + 2) * CCLK_NS, 4)
+    t_busy = busy_rise(t_rel_ns)
     return head(title, header, netlist) + f"""Vg gen 0 {2 * 0.6 - VCM}
 Rg gen in 50
 Vct vcts 0 1.0
@@ -319,6 +319,15 @@ def _levels(prefix, node, code, nbits):
 CONV_AFTER_NS = 40.0
 RELEASE_AFTER_NS = 58.0
 
+# Records of the bench-released conversions (offset, power, span). RUN falls in write-clock
+# pulse 0, so one whole frame comes before the one converted. The ramp line is parked while
+# the line records, and 1 or 3 frames before it moved the trips by at most 0.2 mV (0.325 V,
+# 10-bit, tt, extracted array); the writes are most of a run's time.
+BENCH_FRAMES = 0
+# their solver's largest step: the ramp is a straight line, and a comparator's edge cuts
+# the step anyway (16 and 4 ns gave trips 0.04 mV apart, same run)
+BENCH_STEP_NS = 16.0
+
 
 def record_times(clock, frames):
     """RUN's fall (in write-clock pulse `frames`, counted from 0) and the falling edge of
@@ -341,6 +350,11 @@ def conv_time(clock, t_last_fall):
 
 def release_time(clock, t_last_fall):
     return last_close(clock, t_last_fall) + RELEASE_AFTER_NS + WAKE * CCLK_NS
+
+
+def busy_rise(t_rel_ns):
+    """When the logic raises BUSY for a release at t_rel: WAKE + 2 counts before it."""
+    return round(t_rel_ns - (WAKE + 2) * CCLK_NS, 4)
 
 
 def check_record(name, f, t_last_fall, t_next, clock):
@@ -491,7 +505,7 @@ Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u
         saves = "dword"
     elif control == "bench":
         t_rel = t_conv_ns
-        t_busy = round(t_rel - (WAKE + 2) * CCLK_NS, 4)
+        t_busy = busy_rise(t_rel)
         t_last = t_rel + counts * CCLK_NS
         t_end = t_last + 5
         drive = f"""

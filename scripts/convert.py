@@ -30,25 +30,16 @@ import cwmeas as m  # noqa: E402
 
 MID = 0.325
 BOTTOM, TOP = 0.125, 0.525
-# RUN falls in write-clock pulse 0, so one whole frame comes before the one converted. The
-# ramp line is parked while the line records, and 1 or 3 frames before it moved the trips
-# by at most 0.2 mV (0.325 V, 10-bit, tt, extracted array); the writes are most of a run's
-# time.
-FRAMES = 0
-# the solver's largest step: the ramp is a straight line, and a comparator's edge cuts
-# the step anyway (16 and 4 ns gave trips 0.04 mV apart, same run)
-STEP_NS = 16.0
-
 
 def conversion(header, netlist, workdir, log, clock, gain, code, level, mode8, power=False):
     counts = 256 if mode8 else 1024
-    t_stop, t_last_fall = cd.record_times(clock, FRAMES)
+    t_stop, t_last_fall = cd.record_times(clock, cd.BENCH_FRAMES)
     t_rel = cd.release_time(clock, t_last_fall)
     name = f"conv{8 if mode8 else 10}_{int(round(level * 1000))}"
     deck, files = cd.channel_deck(name, header, netlist, clock=clock, t_stop_ns=t_stop,
                                   vin_pwl=[(0, level), (t_rel + 5000, level)], code=code,
                                   mode8=mode8, t_conv_ns=t_rel, counts=counts, control="bench",
-                                  power=power, tstep_ns=STEP_NS, gain=gain)
+                                  power=power, tstep_ns=cd.BENCH_STEP_NS, gain=gain)
     names = (["ramp_start_v", "ramp_end_v", "vin_end"] + cd.record_figures()
              + (["vdd_iavg"] if power else []))
     f = cd.run_deck(name, deck, names, workdir, log, files)

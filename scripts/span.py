@@ -20,24 +20,15 @@ import cwmeas as m  # noqa: E402
 
 BOTTOM, TOP = 0.125, 0.525
 HIGH_STAGES = (8.0, 8.5, 9.0)
-# RUN falls in write-clock pulse 0, so one whole frame comes before the one converted. The
-# ramp line is parked while the line records, and 1 or 3 frames before it moved the trips
-# by at most 0.2 mV (0.325 V, 10-bit, tt, extracted array); the writes are most of a run's
-# time.
-FRAMES = 0
-# the solver's largest step: the ramp is a straight line, and a comparator's edge cuts
-# the step anyway (16 and 4 ns gave trips 0.04 mV apart, same run)
-STEP_NS = 16.0
-
 
 def trips(header, netlist, workdir, log, clock, gain, code, level, high):
-    t_stop, t_last_fall = cd.record_times(clock, FRAMES)
+    t_stop, t_last_fall = cd.record_times(clock, cd.BENCH_FRAMES)
     t_rel = cd.release_time(clock, t_last_fall)
     name = f"span_h{int(high * 10)}_{int(level * 1000)}"
     deck, files = cd.channel_deck(name, header, netlist, clock=clock, t_stop_ns=t_stop,
                                   vin_pwl=[(0, level), (t_rel + 2000, level)], code=code,
                                   mode8=True, t_conv_ns=t_rel, counts=256, control="bench",
-                                  tstep_ns=STEP_NS, gain=gain)
+                                  tstep_ns=cd.BENCH_STEP_NS, gain=gain)
     names = ["ramp_start_v", "ramp_end_v"] + cd.record_figures()
     f = cd.run_deck(name, deck, names, workdir, log, files)
     cd.check_record(name, f, t_last_fall, t_rel, clock)
