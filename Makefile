@@ -3,7 +3,7 @@
 #   make rtl        compile the logic for d_cosim (build/rtl/cw_ctrl_cosim.vvp)
 #   make test       the project's tests (what .ci/run calls)
 #   make capture    the main job: the fast-edge capture at typical, codes and a plot
-#   make layout     draw cw_array in Magic (build/layout/) and write its LVS netlist
+#   make layout     draw cw_array in Magic (build/layout/), write its LVS netlist, extract it
 #   make layout_plot  a picture of the array (doc/plots/cw_array_layout.png, KLayout)
 #   make signoff    signoff run on every configuration in signoff/
 #   make crossings  the corner crossings outside CI (results recorded in doc/)
@@ -37,7 +37,7 @@ capture: setup rtl layout
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 .PHONY: layout layout_plot
-layout: build/layout/cw_array.gds build/layout/cw_array_lvs.spice
+layout: build/layout/cw_array.gds build/layout/cw_array_lvs.spice build/layout/cw_array_merged.spice
 layout_plot: doc/plots/cw_array_layout.png
 
 build/layout/cw_array.gds: layout/cw_array.tcl
@@ -45,6 +45,12 @@ build/layout/cw_array.gds: layout/cw_array.tcl
 
 build/layout/cw_array_lvs.spice: layout/lvs_netlist.py cells/cw_array.spice cells/cw_sample.spice cells/cw_comp.spice
 	$(PYTHON) layout/lvs_netlist.py $@
+
+# the extracted array that the channel's benches simulate: Magic's netlist (signoff extract)
+# with each device's identical fingers as one instance
+build/layout/cw_array_merged.spice: build/layout/cw_array.gds build/layout/cw_array_lvs.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/cw_array.toml cw_array
+	$(PYTHON) layout/merge_fingers.py build/extracted/cw_array.spice $@
 
 doc/plots/cw_array_layout.png: scripts/plot_layout.py build/layout/cw_array.gds
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout/cw_array.gds $@

@@ -101,7 +101,6 @@ Vsense rampc4 rh4 0
 Vhold4 rh4 0 dc 0.325 ac 1
 Hs hout 0 Vsense 1
 
-.options itl1=2000
 .control
 set num_threads=1
 * results live in the const plot, declared before any analysis
@@ -113,16 +112,16 @@ let buf_v2 = -1
 let si = -1
 let ramp_cf = -1
 * 1: hold node of cell 5 (an inner cell)
-noise v(xa.hold5) vg dec 20 10 100e9
+noise v(xa.hold5) vg dec 10 10 100e9
 let hold_v2 = onoise_total^2
 * 2: comparator OTA output (buffer and comparator noise), its gain from the buffer's input,
 * and the buffer's own output noise
-noise v(xc2.d2) vrp dec 20 10 10e9
+noise v(xc2.d2) vrp dec 10 10 10e9
 let comp_on_v2 = onoise_total^2
 let comp_in_v2 = inoise_total^2
 ac lin 1 10 10
 let comp_a0 = mean(mag(v(xc2.d2)/v(bufin)))
-noise v(ramp3a) vrp dec 20 10 10e9
+noise v(ramp3a) vrp dec 10 10 10e9
 let buf_v2 = onoise_total^2
 * 4: ramp legs: white current noise density at 1 MHz (integrated over a 1 kHz band), and
 * the capacitance that the ramp current charges (current into the held node at 1 MHz)

@@ -27,10 +27,12 @@ VLO, VHI = 0.175, 0.475
 ZERO, FULL = 0.125, 0.525
 GUARD_NS = 1.5                 # R10: cells >= 1.5 ns either side of the edge
 LSB10 = m.SPAN_V / 1024        # 10-bit LSB, V
-# RUN falls in write-clock pulse 1 (counted from 0), so that the last frame follows two
-# whole frames. With the first pulse from rest as the previous frame, the ghost read
-# 0.8 LSB against 1.7 (capture bench at tt, schematic).
-FRAMES = 1
+# RUN falls in write-clock pulse 0, so that the last frame follows one whole frame
+# written through the line, and every hold node starts at the first level, as the frame
+# before that one leaves it. With one pulse alone (the holds and comparators at the first
+# level from the operating point) the ghost read 0.69 LSB against 0.47 (capture bench at
+# tt, extracted), so the written frame before stays.
+FRAMES = 0
 
 
 class Record:
@@ -51,7 +53,7 @@ def conversion(name, header, netlist, workdir, log, rec, code, vin_pwl):
     deck, files = cd.channel_deck(name, header, netlist, clock=rec.clock,
                                   t_stop_ns=rec.t_stop, vin_pwl=vin_pwl, code=code, mode8=True,
                                   t_conv_ns=rec.t_conv, counts=256, hold_at_ns="release",
-                                  tstep_ns=2.0, gain=rec.gain)
+                                  tstep_ns=2.0, gain=rec.gain, hold_ic=vin_pwl[0][1])
     names = ([f"code{k}" for k in range(16)] + [f"hold{k}" for k in range(16)] + ["vin_end"]
              + cd.record_figures())
     f = cd.run_deck(name, deck, names, workdir, log, files)

@@ -5,6 +5,7 @@ The decks include $SIGNOFF_HEADER (models, corner, temperature, vdd, seed) and
 $SIGNOFF_NETLIST (the listed cells). Every bench source enters through a real
 source impedance with a real edge. The logic (rtl/cw_ctrl.sv) runs in d_cosim.
 """
+import math
 import os
 import re
 import subprocess
@@ -218,6 +219,16 @@ def sync_run_ic(path, vd):
     return ".ic " + " ".join(terms[:6]) + "\n+ " + " ".join(terms[6:])
 
 
+def sync_stop_ic(path, vd):
+    """.ic lines that preset the synchroniser as one WCLK fall after RUN fell: the first
+    flop holds the stop (q1 = 1), the second still runs (q2 = 0). With RUN low from the
+    start, pulse 0 alone enters the line, and the gate shuts at its falling edge."""
+    low = ("a2", "b1", "b3", "c1", "c3", "q2")
+    high = ("a1", "a3", "q1", "c2", "d1", "d3")
+    terms = [f"v({path}.{n})=0" for n in low] + [f"v({path}.{n})={vd}" for n in high]
+    return ".ic " + " ".join(terms[:6]) + "\n+ " + " ".join(terms[6:])
+
+
 def vcdl_deck(title, header, netlist, vctrl, thigh_ns, t_end_ns):
     """The delay line alone at VCTRL, loaded as in the array: cw_vcdl with cw_bias,
     16 cw_sample cells on the input line, one WCLK pulse through 50 ohm. Prints
@@ -273,6 +284,10 @@ class Clock:
         return Clock(self.vctrl, self.stage_ps, high_stages)
 
 
+# where a corner's VCTRL search starts: about where it lands; 1.0 V where not listed
+VCTRL_FIRST = {"tt": 0.94, "ss_cold": 1.09, "ss_hot": 1.013, "ff_hot": 0.88}
+
+
 def product_clock(header, netlist, workdir, log):
     """Search VCTRL for 500 ps a stage on the delay line alone, and return its Clock."""
     def run(vctrl):
@@ -286,7 +301,8 @@ def product_clock(header, netlist, workdir, log):
         log.write(f"VCTRL {vctrl:.4f} V: {f['stage_ps']:.2f} ps a stage\n")
         return f["stage_ps"]
 
-    vctrl, stage_ps, tried = m.find_vctrl(run)
+    first = VCTRL_FIRST.get(os.environ.get("SIGNOFF_CORNER", ""), 1.0)
+    vctrl, stage_ps, tried = m.find_vctrl(run, first_v=first)
     log.write(f"clock: VCTRL {vctrl:.4f} V, {stage_ps:.2f} ps a stage after {len(tried)} runs\n")
     return Clock(vctrl, stage_ps)
 
@@ -319,11 +335,11 @@ def _levels(prefix, node, code, nbits):
 CONV_AFTER_NS = 40.0
 RELEASE_AFTER_NS = 58.0
 
-# Records of the bench-released conversions (offset, power, span). RUN falls in write-clock
-# pulse 0, so one whole frame comes before the one converted. The ramp line is parked while
-# the line records, and 1 or 3 frames before it moved the trips by at most 0.2 mV (0.325 V,
-# 10-bit, tt, extracted array); the writes are most of a run's time.
-BENCH_FRAMES = 0
+# Records of the bench-released conversions of a DC level (offset, power, span): one pulse
+# through the line, the converted frame, with every hold node and comparator starting from
+# the level itself, as after the frame before in a record of that level (hold_ic). The
+# writes are most of a run's time, and each frame before the one converted cost another 40 %.
+BENCH_FRAMES = -1
 # their solver's largest step: the ramp is a straight line, and a comparator's edge cuts
 # the step anyway (16 and 4 ns gave trips 0.04 mV apart, same run)
 BENCH_STEP_NS = 16.0
@@ -332,9 +348,13 @@ BENCH_STEP_NS = 16.0
 def record_times(clock, frames):
     """RUN's fall (in write-clock pulse `frames`, counted from 0) and the falling edge of
     the last pulse through the line: the synchroniser passes two more falling edges of
-    WCLK, so the last pulse is pulse frames + 1."""
-    t_stop = 2.0 + frames * clock.tper_ns + clock.tper_ns / 4
+    WCLK, so the last pulse is pulse frames + 1. With frames = -1, RUN is low from the
+    start and the synchroniser preset one fall after it (sync_stop_ic): pulse 0 alone
+    passes, and RUN's fall is None."""
     t_last_fall = 2.0 + (frames + 1) * clock.tper_ns + clock.thigh_ns
+    if frames < 0:
+        return None, t_last_fall
+    t_stop = 2.0 + frames * clock.tper_ns + clock.tper_ns / 4
     return t_stop, t_last_fall
 
 
@@ -424,7 +444,7 @@ echo "pad_v = $&pad"
 
 def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mode8,
                  t_conv_ns, counts, control="logic", hold_at_ns=None, tstep_ns=1.0,
-                 power=False, gain=0.5):
+                 power=False, gain=0.5, hold_ic=None, counts_run=None):
     """The whole channel.
 
     vin_pwl: list of (t_ns, V at IN) points; the 50 ohm generator's EMF is
@@ -439,6 +459,10 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
       from a 1 kohm driver; writes the ramp and comp<k> to TITLE_trips.txt (wrdata) and
       prints ramp_start_v / ramp_end_v at one count and at the last count; with
       power, also vdd_iavg, the mean VDD current over the counts (A, negative).
+    t_stop_ns None: one pulse (record_times with frames = -1).
+    counts_run (control="bench"): the run ends that many counts after the release, short
+      of the last count, and prints no ramp_end_v.
+    hold_ic: where given, every hold node starts at that level (V).
     hold_at_ns: where given, the held samples at that time (or "release": as ramp_rst
       falls) are printed as hold<k>.
     tstep_ns caps the solver's step. Returns the deck's text and the data files it
@@ -446,7 +470,21 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
     vd = vdd()
     files = {}
     # times to 0.1 ps, so that the deck reads plainly
-    t_stop_ns, t_conv_ns = round(t_stop_ns, 4), round(t_conv_ns, 4)
+    t_conv_ns = round(t_conv_ns, 4)
+    if t_stop_ns is None:
+        clock_until = 2.0 + clock.tper_ns / 2
+        run_src = "Vrun runs 0 0"
+        sync_ic = sync_stop_ic("xch.xvcdl.xsync", vd)
+        sync_note = "preset one WCLK fall after RUN fell, so that pulse 0 alone enters the line"
+    else:
+        t_stop_ns = round(t_stop_ns, 4)
+        clock_until = t_stop_ns + 2 * clock.tper_ns
+        run_src = f"Vrun runs 0 pwl(0 {{vdd}} {t_stop_ns}n {{vdd}} {t_stop_ns + 0.1}n 0)"
+        sync_ic = sync_run_ic("xch.xvcdl.xsync", vd)
+        sync_note = "preset to its run state, so that the record starts with pulse 0"
+    if hold_ic is not None:
+        sync_ic += ("\n* every hold node at the level, as left by the frame before\n.ic "
+                    + " ".join(f"v(xch.xarr.hold{k})={hold_ic:.6f}" for k in range(16)))
     if hold_at_ns not in (None, "release"):
         hold_at_ns = round(hold_at_ns, 4)
     emf = " ".join(f"{t}n {VCM + (v - VCM) / gain:.6f}" for t, v in vin_pwl)
@@ -508,6 +546,8 @@ Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u
         t_busy = busy_rise(t_rel)
         t_last = t_rel + counts * CCLK_NS
         t_end = t_last + 5
+        if counts_run is not None and counts_run < counts:
+            t_end = t_rel + counts_run * CCLK_NS
         drive = f"""
 * ---- no logic: busy and the ramp's release from 1 kohm drivers at the logic's times (busy
 * high WAKE + 2 counts before the release, low again after {counts} counts)
@@ -522,8 +562,9 @@ Rmode m8s mode8_q 1k
         # the ramp and the comparator outputs go to a file; the bench script finds each
         # comparator's first rise (a meas that finds none would stop the run)
         meas = f"""wrdata {title.replace(" ", "_")}_trips.txt v(xch.ramp_a) {" ".join(f"v(comp{k})" for k in range(16))}
-meas tran ramp_start_v find v(xch.ramp_a) at={t_rel + CCLK_NS}n
-meas tran ramp_end_v find v(xch.ramp_a) at={t_last}n"""
+meas tran ramp_start_v find v(xch.ramp_a) at={t_rel + CCLK_NS}n"""
+        if t_end > t_last:
+            meas += f"\nmeas tran ramp_end_v find v(xch.ramp_a) at={t_last}n"
         saves = "xch.ramp_a " + comps
         if power:
             meas += (f"\nmeas tran ivdd avg i(vdd) from={t_rel}n to={t_last}n"
@@ -557,14 +598,14 @@ Rct vcts vctrl 1k
 * WCLK at {clock.stage_ps:.2f} ps a stage: T {clock.tper_ns:.4f} ns, high {clock.thigh_ns:.4f} ns.
 * Whole periods from 2 ns until the synchroniser has shut the gate, then held low: a clock
 * left running would only toggle the stopped line's input stage, and slow the simulation.
-Vw wcs 0 pwl({_clock_pwl(clock.tper_ns, clock.thigh_ns, t_stop_ns + 2 * clock.tper_ns)})
+Vw wcs 0 pwl({_clock_pwl(clock.tper_ns, clock.thigh_ns, clock_until)})
 Rw wcs wclk 50
-Vrun runs 0 pwl(0 {{vdd}} {t_stop_ns}n {{vdd}} {t_stop_ns + 0.1}n 0)
+{run_src}
 Rrun runs run 50
 XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
 + trim_q6 trim_q7 {comps} vdd 0 cw_channel
-* synchroniser preset to its run state, so that the record starts with pulse 0
-{sync_run_ic("xch.xvcdl.xsync", vd)}
+* synchroniser {sync_note}
+{sync_ic}
 {drive}
 .control
 set num_threads=1
@@ -579,8 +620,15 @@ meas tran vin_end find v(in) at={t_end - 1}n
     return deck, files
 
 
-def trim_search(header, netlist, workdir, log, mode8, first=80):
+# where a corner's trim search starts: about the code that it picks (both modes), so that
+# two runs settle it; 80 where the corner is not listed
+TRIM_FIRST = {"tt": 72, "ss_cold": 182, "ss_hot": 117, "ff_hot": 21}
+
+
+def trim_search(header, netlist, workdir, log, mode8, first=None):
     """The trim search (cwmeas.pick_trim) on the ramp in 8-bit or 10-bit mode."""
+    if first is None:
+        first = TRIM_FIRST.get(os.environ.get("SIGNOFF_CORNER", ""), 80)
     counts = 256 if mode8 else 1024
     tag = "trim8" if mode8 else "trim10"
     t_rel = 50.0 + (WAKE + 2) * CCLK_NS
@@ -597,12 +645,22 @@ def trim_search(header, netlist, workdir, log, mode8, first=80):
     return code, start, end
 
 
+def counts_past(level, ramp_start_v, ramp_end_v, counts, past_v=0.05):
+    """Counts after the release at which the trimmed ramp has passed `level` by past_v:
+    where a run of a DC level can end once every cell has fired."""
+    per_count = (ramp_end_v - ramp_start_v) / (counts - 1)
+    if not per_count > 0:
+        raise MeasureError(f"ramp from {ramp_start_v} to {ramp_end_v} V does not rise")
+    return min(counts, 2 + math.ceil((level + past_v - ramp_start_v) / per_count))
+
+
 def bench_trips(name, workdir, t_rel_ns, counts, ramp_start_v, ramp_end_v, log):
     """Ramp at each comparator's first rise in a control="bench" run's record, and each
-    cell's state ("fired", "high" already at release, "never" within the counts). A cell
-    that reads 0 (already high) gets a trip 1 mV below the ramp's start, one that reads
-    full scale (never fires) 1 mV past its end, so that its margin is negative. The ramp
-    can dip just after its release, so the ramp at release is no such bound."""
+    cell's state ("fired", "high" already at release, "never" within the counts, or
+    within the run where it ends early). A cell that reads 0 (already high) gets a trip
+    1 mV below the ramp's start, one that never fires 1 mV past ramp_end_v (None: the
+    ramp at the run's end, where it ends early), so that its margin is negative. The ramp can dip
+    just after its release, so the ramp at release is no such bound."""
     path = os.path.join(workdir, f"{name}_trips.txt")
     if not os.path.isfile(path):
         raise MeasureError(f"{name}: no waveform file")
@@ -614,6 +672,8 @@ def bench_trips(name, workdir, t_rel_ns, counts, ramp_start_v, ramp_end_v, log):
     if len(cols) != 34:
         raise MeasureError(f"{name}: {len(cols)} columns in the waveform file, 34 expected")
     t, ramp = cols[0], cols[1]
+    if ramp_end_v is None:
+        ramp_end_v = ramp[-1]
     t_rel = t_rel_ns * 1e-9
     t_last = (t_rel_ns + counts * CCLK_NS) * 1e-9
     trips, states = [], []

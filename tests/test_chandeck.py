@@ -162,3 +162,61 @@ def test_trim_is_8_bits_in_every_deck(monkeypatch):
     assert len(aout) == _width(cosim, "dout")
     assert ain[20:28] == [f"trim{b}" for b in range(7, -1, -1)]
     assert aout[11:19] == [f"qt{b}" for b in range(7, -1, -1)]
+
+
+def _ic_terms(text):
+    return dict(re.findall(r"v\(([^)]+)\)=([0-9.]+)", text))
+
+
+def test_one_pulse_record_with_holds_at_the_level(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    clock = cd.Clock(1.0, 500.0)
+    t_stop, t_last_fall = cd.record_times(clock, -1)
+    assert t_stop is None and t_last_fall == 2.0 + 4.25
+    assert cd.record_times(clock, 0) == (2.0 + 2.0, 2.0 + 8.0 + 4.25)
+
+    # the stop preset is the run preset with the first flop turned over, the second not
+    run, stop = _ic_terms(cd.sync_run_ic("s", 1.8)), _ic_terms(cd.sync_stop_ic("s", 1.8))
+    assert set(run) == set(stop)
+    flipped = {n for n in run if run[n] != stop[n]}
+    assert flipped == {f"s.{n}" for n in ("a1", "a2", "a3", "b1", "q1", "b3")}
+    assert stop["s.q1"] == "1.8" and stop["s.q2"] == "0"
+
+    deck, _ = cd.channel_deck("one", "h.spice", "n.spice", clock=clock, t_stop_ns=None,
+                              vin_pwl=[(0, 0.525), (900, 0.525)], code=72, mode8=True,
+                              t_conv_ns=600.0, counts=256, control="bench", hold_ic=0.525,
+                              counts_run=100)
+    assert re.search(r"^Vrun runs 0 0$", deck, re.M)
+    wclk = re.search(r"^Vw wcs 0 pwl\(([^)]*)\)", deck, re.M).group(1).split()
+    assert wclk.count("{vdd}") == 2                          # one pulse
+    holds = _ic_terms(next(x for x in deck.splitlines() if "xarr.hold0" in x))
+    assert holds == {f"xch.xarr.hold{k}": "0.525000" for k in range(16)}
+    assert _ic_terms(deck)["xch.xvcdl.xsync.q1"] == "1.8"
+    # ended early: 100 counts after the release, and no ramp end
+    assert re.search(r"^tran \S+ 1000\.0n$", deck, re.M)
+    assert "ramp_end_v" not in deck
+
+
+def test_counts_past_a_level():
+    import pytest
+    import cwmeas as m
+    # 0.1 to 0.55 V over 256 counts: 0.45/255 V a count; 0.125 V is passed by 50 mV
+    # at count ceil(0.075 / (0.45/255)) = 43, plus 2
+    assert cd.counts_past(0.125, 0.1, 0.55, 256) == 45
+    assert cd.counts_past(0.525, 0.1, 0.55, 256) == 256
+    with pytest.raises(m.MeasureError):
+        cd.counts_past(0.125, 0.55, 0.1, 256)
+
+
+def test_bench_trips_of_a_run_that_ends_early(tmp_path, monkeypatch):
+    import io
+    import pytest
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    t = [100.0 + k for k in range(0, 170, 10)]            # ends 40 counts after release
+    ramp = [0.1 + (x - 100.0) * 0.45 / 1024 for x in t]
+    comps = [[0.0] * len(t)] + [[1.8 if x >= 200.0 else 0.0 for x in t]] * 15
+    write_record(tmp_path / "early_trips.txt", t, ramp, comps)
+    trips, states = cd.bench_trips("early", str(tmp_path), 100.0, 40, 0.1, None, io.StringIO())
+    assert states[0] == "never" and states[1:] == ["fired"] * 15
+    # a cell that has not fired sits 1 mV past the ramp where the run ended
+    assert trips[0] == pytest.approx(ramp[-1] + 1e-3)
