@@ -1,13 +1,16 @@
 # cuewave: build, tests and sign-off.
 #   make setup      the Python packages that the benches, tests and plots import
 #   make rtl        compile the logic for d_cosim (build/rtl/cw_ctrl_cosim.vvp)
-#   make test       the project's tests (what .ci/run calls)
+#   make test       the project's tests
+#   make check      the tests, every configuration, the pending list (what .ci/run calls)
 #   make capture    the main job: the fast-edge capture at typical, codes and a plot
 #   make layout     draw cw_array in Magic (build/layout/), write its LVS netlist, extract it
 #   make layout_plot  a picture of the array (doc/plots/cw_array_layout.png, KLayout)
 #   make signoff    signoff run on every configuration in signoff/
 #   make crossings  the corner crossings outside CI (results recorded in doc/)
 #   make shift      the stored sample's shift by term, one cell at four corners (outside CI)
+#   make curves     the detector-like pulse for the datasheet (outside CI)
+#   make plots      the datasheet's curves from CI's runs, the pulse and the VCTRL sweep
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
@@ -103,7 +106,7 @@ sweeps:
 runphase:
 	$(call outside_runs,$(OUTSIDE),runphase,$(foreach c,$(RUNPHASE_CORNERS),"runphase $(c)"))
 vctrl_sweep:
-	$(call outside_runs,$(OUTSIDE),vctrl_sweep,"vctrl_sweep ss_cold" "vctrl_sweep ff_hot")
+	$(call outside_runs,$(OUTSIDE),vctrl_sweep,"vctrl_sweep tt" "vctrl_sweep ss_cold" "vctrl_sweep ff_hot")
 
 # ---- outside CI: the stored sample's shift against its input, by term, at CI's corners ----
 SHIFT := benches/shift.toml
@@ -111,3 +114,19 @@ SHIFT_CORNERS ?= tt ss_cold ss_hot ff_hot
 .PHONY: shift
 shift:
 	$(call outside_runs,$(SHIFT),shift,$(foreach c,$(SHIFT_CORNERS),$(foreach b,pedestal trip_ramp hold,"$(b) $(c)")),$(call OUTSIDE_TABLES,shift))
+
+# ---- the datasheet's curves (doc/plots/), each drawn by a script from a run's output: the
+# pulse bench (make curves), CI's own runs (after make check or make signoff) and the VCTRL
+# sweep (make vctrl_sweep)
+CURVES := benches/curves.toml
+SPEC_DIR := build/signoff/cuewave/spec
+SWEEP_RUN = $(OUTSIDE_DIR)/vctrl_sweep/vctrl_sweep.$(1)/spec/vctrl_sweep/$(1)
+.PHONY: curves plots
+curves: rtl layout
+	$(call outside_runs,$(CURVES),curves,"pulse tt")
+	$(PYTHON) scripts/plot_pulse.py $(OUTSIDE_DIR)/curves/pulse.tt/spec/pulse/tt/pulse.json doc/plots/pulse_tt.png
+plots:
+	$(PYTHON) scripts/plot_capture.py $(SPEC_DIR)/capture/tt/capture.json doc/plots/capture_tt.png
+	$(PYTHON) scripts/plot_bandwidth.py doc/plots/bandwidth.png tt=$(SPEC_DIR)/bandwidth/tt ss_hot=$(SPEC_DIR)/bandwidth/ss_hot
+	$(PYTHON) scripts/plot_noise.py doc/plots/noise.png $(foreach c,tt ss_hot ff_hot,$(c)=$(SPEC_DIR)/noise/$(c))
+	$(PYTHON) scripts/plot_vctrl.py doc/plots/vctrl.png $(foreach c,tt ss_cold ff_hot,$(c)=$(call SWEEP_RUN,$(c)))

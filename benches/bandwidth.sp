@@ -40,9 +40,12 @@ let levels[1] = 0.325
 let levels[2] = 0.725
 let nok = 0
 let j = 0
+* the response of cells 0 and 15 at each level, one after the other, for the datasheet's plot
+set appendwrite
 while j < 3
   alter vg dc = levels[j]
   ac dec 40 1e6 1e11
+  wrdata bandwidth_ac.txt vdb(xa.hold0) vdb(xa.hold15)
   let k = 0
   while k < 16
     let mag = vdb(xa.hold$&k)

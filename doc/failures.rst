@@ -274,3 +274,21 @@ changed comparator in place of cw_comp:
     higher |Vgs| leaves the buffer's tail 88.7 % of its current at 0.55 V at sf 1.62 V -40 C
     (follower sweep, a crossing), under the 90 % that R1 asks. A pair at W=60 L=0.2 kept 92 %
     there, but in one mismatch sample a 0.125 V cell tripped below the ramp's start.
+47. **CI over its CPU budget** (277 CPU-minutes in the clean-clone run of fd302b8, against
+    150). Three causes, each measured on one run at tt. Magic writes every finger of a drawn
+    device as its own transistor (1098 in the array, 2.5 times the schematic), and device
+    evaluation is three quarters of a run's time. A frame written before the converted one
+    doubled each record, and the record is half of a conversion. The noise bench searched
+    its operating point five times with 2000 iterations allowed before gmin stepping, 40 s
+    each. Fixes: the benches simulate the extracted array with each device's identical
+    fingers as one instance with m and mult (492 instances; an operating point of the
+    channel agrees within 2 uV, trips within 1.3 mV, which is the solver's own spread at
+    trtol=1); records of a DC level write one frame with every hold starting at the level
+    (a synchroniser preset lets one pulse through); runs of a level below the top end once
+    the ramp has passed it by 50 mV; the VCTRL and trim searches start near the corner's
+    answer; the noise bench keeps the default iteration limit (identical figures, 82 s
+    against 244 s) and 10 points a decade. The capture bench keeps a frame written through
+    the line before its last one: with the holds alone set to the first level, the ghost
+    read 0.69 LSB against 0.47 (tt). A one-pulse conversion at tt took 87 CPU-seconds
+    against about 160, and an offset sample 7 CPU-minutes against 11. The solver's device
+    bypass was tried and dropped: it moved the ramp's end by 2.2 mV.
