@@ -292,3 +292,40 @@ changed comparator in place of cw_comp:
     read 0.69 LSB against 0.47 (tt). A one-pulse conversion at tt took 87 CPU-seconds
     against about 160, and an offset sample 7 CPU-minutes against 11. The solver's device
     bypass was tried and dropped: it moved the ramp's end by 2.2 mV.
+48. **The drift at ss_cold, attempt 1: a smaller tail source.** On the hold bench at ss_cold
+    the drift is the tail still settling 0.2 to 0.5 ns after the close. With vbp held by an
+    ideal source it grew to 1.44 LSB, so vbp is not the cause. About 20 fF of the tail's
+    83 fF is the tail source's channel, in triode within about 0.2 V of VDD. Less follower
+    current made the drift worse (boost W=6, 1.80 LSB; W=18, 1.15; W=24, 1.08), so the
+    follower needs its gm more than its sources need saturation, and the pair's well on the
+    tail gave 3.88 LSB. The tail source at W=8 L=1 (the same W/L, a quarter of the area) gave
+    0.67 LSB at ss_cold, 0.25 at tt and 0.06 at ff_hot (hold bench, schematic), but ran
+    12.6 uA instead of 10.3 and kept only 75.5 % of its current at 0.55 V (trip_sweep,
+    ss_cold; 82.5 % before). Rejected for R1.
+49. **Attempt 2: the tail source disconnected from the tail while recording.** A pfet switch
+    (W=16 L=0.15, gate pk) between the tail source and the tail, open while busy is low, and
+    the boost at W=15 to keep the follower's current: 0.71 LSB at ss_cold, 0.22 at tt, 0.08
+    at ff_hot (hold bench, schematic), 81.7 % on the trip sweep at ss_cold. While parked the
+    tail source's drain sat at VDD in full triode, and its move into saturation when busy
+    rose pulled vbp down by 48 mV (pedestal bench, 0.525 V, tt, one cell; 14 mV before).
+    Rejected for that kick.
+50. **Fix: the tail source steered to VSS while recording.** Attempt 2 with an nfet (W=1
+    L=0.15, gate pk) that sinks the tail source's current to VSS while parked, so the source
+    stays saturated and its gate charge hardly changes at the exit (vbp dips 11 mV on the
+    same bench). The tail source is W=20 L=2.5 (the same W/L) and keeps 83.1 % of its current
+    at 0.55 V (trip_sweep, ss_cold). Drift 0.69 LSB at ss_cold, 0.59 at ss_hot, 0.21 at tt,
+    0.07 at ff_hot (hold bench, schematic). The rising input's drift at ss_hot grew from
+    0.54 LSB, because vbp no longer moves with the tail, and vbp's recovery had partly
+    cancelled the tail's settling. The 0.525 V pedestal at ss_cold rose from +2.2 to +4.3 mV,
+    the mode-exit shift changed by less than 1.3 mV at every corner and level (pedestal
+    bench), trip error is 1.1 to 1.7 mV and noise at tt 313 uV (314 before). It costs about
+    17 uA a cell at tt while the line records. At ff_hot the pedestal bench's held value
+    jumps by 9 mV between runs, before and after the change, while the exit shift stays
+    put: that bench is sensitive there, which is not yet explained.
+51. **The new tail's first layout failed DRC** four ways: the tail source's gate contact row
+    within 0.21 um of the switch's poly ends (the source moved down 0.25 um); a 0.9 um notch
+    between the tail's and the pair's wells, under the 1.27 um spacing (one well covers
+    both, on VDD); a met1 notch at the small nfet's source tie (the tie is as tall as its
+    via); and no p-tap within 15 um of that nfet (LU.2; a tap under its source). The cell
+    grew from 58.0 to 62.3 um in height on the same 16 um pitch; the array passes DRC and
+    LVS and its held_sample row (1.98-3.41 mV at tt, ss_hot and ff_hot, limit 9 mV).

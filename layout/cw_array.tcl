@@ -157,7 +157,7 @@ proc mim {name w l cx cy} {
 # ---- the cell: one sampling cell and its comparator ----
 
 set pitch_x 16.0
-set height 58.0
+set height 62.3
 set parent cw_cell
 set dev [dict create]
 load $parent -silent
@@ -165,7 +165,7 @@ load $parent -silent
 # Devices, one line each, placed by the centre of the diffusion (or of the MIM). A y given
 # as a name puts the device's gate contacts on that contact line instead, so a resized
 # switch or inverter keeps its contacts in line with its neighbours.
-set contact_lines {sample 5.9 boost_p 38.12 boost_n 39.02 inv_n 52.8 inv_p 53.7}
+set contact_lines {sample 5.9 switch 34.2 boost_p 42.42 boost_n 43.32 inv_n 57.1 inv_p 58.0}
 #  name  generator  W     L     nf  x     y       contacts
 set devices {
     XMC   nfet  4     0.15  1   3.0   sample  bottom
@@ -174,17 +174,19 @@ set devices {
     XMP   pfet  2     0.15  1   10.5  sample  bottom
     XDP   pfet  1     0.15  1   12.5  sample  bottom
     XCH   mim   6.92  6.92  1   6.0   17.25   -
-    XMT   pfet  8     2     2   3.2   26.0    both
+    XMT   pfet  10    2.5   2   3.2   26.0    top
+    XST   pfet  2     0.15  8   3.9   switch  row
+    XSD   nfet  1     0.15  1   0.9   switch  top
     XP    pfet  6.75  0.18  10  10.0  26.0    both
-    XMB   pfet  3     0.5   4   3.595 33.75   top
-    XDG   pfet  3     4     2   10.05 33.75   top
+    XMB   pfet  3.75  0.5   4   3.595 37.675  top
+    XDG   pfet  3     4     2   10.05 38.05   top
     XPA   pfet  0.84  0.15  1   2.0   boost_p top
     XNA   nfet  0.42  0.15  1   2.0   boost_n bottom
     XPB   pfet  0.84  0.15  1   4.6   boost_p top
     XNB   nfet  0.42  0.15  1   4.6   boost_n bottom
     XSB   pfet  1     0.15  16  9.34  boost_p row
     XCL   nfet  2     0.15  1   10.8  boost_n bottom
-    XMR   nfet  5     1     10  8.0   45.5    top
+    XMR   nfet  5     1     10  8.0   49.8    top
     XI1N  nfet  2.5   1     2   13.0  inv_n   top
     XI2N  nfet  0.5   0.15  1   9.5   inv_n   top
     XI3N  nfet  1     0.15  1   6.5   inv_n   top
@@ -192,8 +194,9 @@ set devices {
     XI2P  pfet  1     0.15  1   9.5   inv_p   bottom
     XI3P  pfet  2     0.15  1   6.5   inv_p   bottom
 }
-# XMT is the tail (W=16 as two fingers), XI1N the first stage's NMOS (W=5 as two).
-# XMB is the tail's boost (W=12 as four fingers), XDG the gate capacitor on vbp (W=6 as two),
+# XMT is the tail source (W=20 as two fingers), XST its switch onto the tail (W=16 as eight)
+# and XSD the nfet that sinks it while parked, XI1N the first stage's NMOS (W=5 as two).
+# XMB is the tail's boost (W=15 as four fingers), XDG the gate capacitor on vbp (W=6 as two),
 # XSB the boost's source switch (W=16 as sixteen fingers).
 # XP holds the input pair: XM1 (A, hold) and XM2 (B, ramp), four fingers of W=6.75 each in
 # A A B B B B A A, with a dummy finger at each end; strips T (tail), dA (d1), dB (d2).
@@ -332,8 +335,8 @@ proc hold_wiring {} {
     stack 5.0 $y_hold 2 4
     vbar m4 5.0 [expr {$y_hold - 0.22}] 14.6 0.6
     # the stack keeps 1.34 um from the MIM (capm.11)
-    vbar m4 6.1 20.2 22.52 0.6
-    stack 6.1 22.3 1 4
+    vbar m4 7.0 20.2 22.52 0.6
+    stack 7.0 22.3 1 4
 }
 hold_wiring
 
@@ -341,9 +344,11 @@ hold_wiring
 
 set y_ramp 32.5
 set y_vbp 33.3
-set y_busy 38.57
+set y_busy 42.87
 set x_d1 13.6
 set x_d2 14.2
+set x_tail 6.35
+set x_vbp 6.85
 
 # strips of a device whose role (from a pattern list) is r
 proc strips_of {name pattern r} {
@@ -365,45 +370,61 @@ proc strip_bus {name pattern r y x_end} {
 }
 
 proc comparator_wiring {} {
-    global pair_pattern pair_strips mirror_strips y_ramp y_vbp pitch_x
+    global pair_pattern pair_strips mirror_strips y_ramp y_vbp pitch_x x_tail x_vbp
 
-    # the tail's n-well with its tap under the VDD rail, and the input pair's n-well with
-    # its own tap row below it; the boost band's well joins both at the top. All are on VDD:
-    # a pair well on the tail would couple the hold node to the tail.
-    rect nwell 0 21.0 5.9 31.9
-    hbar m1 0 $pitch_x 31.4 0.6
-    via1 [expr {$pitch_x - 0.3}] 31.4
-    hbar nsd 0.2 5.7 31.4 0.44
-    hbar nsc 0.3 5.6 31.4 0.17
-    hbar li 0.3 5.6 31.4 0.34
-    hbar mcon 0.4 5.5 31.4 0.17
-    rect nwell 7.2 20.2 12.8 31.9
+    # one n-well for the tail source and the input pair, with the pair's tap row below it,
+    # and a column of it up to the VDD rail for the tail switch, which leaves XSD a notch of
+    # substrate at the left edge. All of it is on VDD: a pair well on the tail would couple
+    # the hold node to the tail.
+    rect nwell 0 20.2 12.8 31.9
+    rect nwell 1.61 31.9 6.2 34.5
+    ntap_rail 34.95
     hbar nsd 7.4 12.6 20.6 0.44
     hbar nsc 7.5 12.5 20.6 0.17
     hbar li 7.5 12.5 20.6 0.34
     hbar mcon 7.6 12.4 20.6 0.17
-    hbar m1 7.4 12.6 20.6 0.3
-    hbar m1 12.6 [expr {$pitch_x - 0.3}] 20.6 0.3
+    hbar m1 [expr {[strip XMT 0] - 0.115}] [expr {$pitch_x - 0.3}] 20.6 0.3
     via1 [expr {$pitch_x - 0.3}] 20.6
     line m3 $y_ramp 0.4
     line m3 $y_vbp 0.4
 
-    # tail: gates (top contacts) to vbp, sources to VDD, drain to the pair's T bus
+    # tail source: sources down to the VDD bar under it, gates (top contacts) to vbp on
+    # the right
+    foreach i {0 2} {
+        vbar m1 [strip XMT $i] 20.6 [expr {[dv XMT y1] + 0.1}] 0.23
+    }
     set xa [expr {[finger XMT 0] - [dv XMT padhw]}]
-    set xb [expr {[finger XMT 1] + [dv XMT padhw]}]
-    hbar m1 $xa $xb [dv XMT padt] 0.23
-    via1 2.0 [dv XMT padt]
-    vbar m2 2.0 [dv XMT padt] $y_vbp 0.3
-    via2 2.0 $y_vbp
-    via1 [strip XMT 0] 29.0
-    via1 [strip XMT 2] 29.0
-    hbar m2 [strip XMT 0] [strip XMT 2] 29.0 0.3
-    vbar m2 [strip XMT 0] 29.0 31.4 0.3
-    via1 [strip XMT 0] 31.4
-    via1 [strip XMT 1] 28.0
+    hbar m1 $xa [expr {$x_vbp + 0.16}] [dv XMT padt] 0.23
+    via1 $x_vbp [dv XMT padt]
+    vbar m2 $x_vbp [dv XMT padt] $y_vbp 0.3
+    via2 $x_vbp $y_vbp
+
+    # ts: the tail source's drain, the switch's even strips and XSD's drain, and XSD's
+    # source to the VSS strap
+    set x_ts [strip XSD 1]
+    set y_ts [dv XSD cy]
+    via1 [strip XMT 1] 30.7
+    hbar m2 $x_ts [strip XMT 1] 30.7 0.3
+    vbar m2 $x_ts 30.7 $y_ts 0.3
+    foreach i {0 2 4 6 8} {via1 [strip XST $i] $y_ts}
+    via1 $x_ts $y_ts
+    hbar m2 $x_ts [strip XST 8] $y_ts 0.3
+    hbar m1 0.3 [strip XSD 0] $y_ts 0.38
+    via1 0.3 $y_ts
+
+    # a substrate tap under XSD, on its source
+    rect psd 0.35 32.1 1.0 32.6
+    blob psc 0.68 32.35 0.085 0.085
+    vbar li 0.68 32.15 33.0 0.17
+
+    # tail: the switch's odd strips to a riser right of it, down to the pair's T bus and up
+    # to the boost's drains
+    foreach i {1 3 5 7} {via1 [strip XST $i] 32.3}
+    hbar m2 [strip XST 1] $x_tail 32.3 0.3
+    vbar m2 $x_tail 28.0 37.0 0.3
 
     # pair: source/drain buses over the diffusion
-    strip_bus XP $pair_strips T 28.0 [strip XMT 1]
+    strip_bus XP $pair_strips T 28.0 $x_tail
     strip_bus XP $pair_strips dA 26.0 $::x_d1
     strip_bus XP $pair_strips dB 24.0 $::x_d2
 
@@ -411,7 +432,7 @@ proc comparator_wiring {} {
     # column on the left; B (ramp) on li bars further out, joined on the right
     set padb [dv XP padb]
     set padt [dv XP padt]
-    set xa_col 6.1
+    set xa_col 7.0
     set xb_col 12.9
     set ya_b [expr {$padb - 0.45}]
     set ya_t [expr {$padt + 0.45}]
@@ -470,20 +491,20 @@ proc comparator_wiring {} {
 
     # mirror: sources straight down to the VSS rail, drains on met2 buses, gates (top
     # contacts) on one li bar to d1, dummy gates to the sources beside them
-    ptap_rail 42.0
+    ptap_rail 46.3
     foreach x [strips_of XMR $mirror_strips S] {
-        vbar m1 $x 42.0 [dv XMR y1] 0.23
+        vbar m1 $x 46.3 [dv XMR y1] 0.23
     }
-    strip_bus XMR $mirror_strips dA 44.5 $::x_d1
-    strip_bus XMR $mirror_strips dB 46.5 14.9
-    vbar m2 $::x_d1 26.0 44.5 0.3
-    vbar m2 $::x_d2 24.0 46.5 0.3
+    strip_bus XMR $mirror_strips dA 48.8 $::x_d1
+    strip_bus XMR $mirror_strips dB 50.8 14.9
+    vbar m2 $::x_d1 26.0 48.8 0.3
+    vbar m2 $::x_d2 24.0 50.8 0.3
     set padt [dv XMR padt]
     set f1 [finger XMR 1]
     set f8 [finger XMR 8]
     set hw [dv XMR padhw]
     hbar li [expr {$f1 - $hw - 0.02}] [expr {$f8 + $hw + 0.02}] $padt 0.17
-    vbar m2 [finger XMR 2] 44.5 $padt 0.3
+    vbar m2 [finger XMR 2] 48.8 $padt 0.3
     via1 [finger XMR 2] $padt
     foreach {i s} {0 0 9 10} {
         set xf [finger XMR $i]
@@ -492,18 +513,18 @@ proc comparator_wiring {} {
     }
 
     # inverters: NMOS sources down to a VSS rail, PMOS sources up to a VDD rail
-    ptap_rail 49.3
-    rect nwell 0 53.3 $pitch_x $::height
-    ntap_rail 57.4
+    ptap_rail 53.6
+    rect nwell 0 57.6 $pitch_x $::height
+    ntap_rail 61.7
     foreach x [list [strip XI1N 0] [strip XI1N 2] [strip XI2N 0] [strip XI3N 0]] {
-        vbar m1 $x 49.3 [expr {[dv XI2N y1] + 0.1}] 0.23
+        vbar m1 $x 53.6 [expr {[dv XI2N y1] + 0.1}] 0.23
     }
     foreach x [list [strip XI1P 1] [strip XI2P 0] [strip XI3P 0]] {
-        vbar m1 $x [expr {[dv XI2P y2] - 0.1}] 57.4 0.23
+        vbar m1 $x [expr {[dv XI2P y2] - 0.1}] 61.7 0.23
     }
 
     # first stage: d2 to the NMOS gate from the right, vbp to the PMOS gate on a met3 riser
-    vbar m2 14.9 46.5 [dv XI1N padt] 0.3
+    vbar m2 14.9 50.8 [dv XI1N padt] 0.3
     via1 14.9 [dv XI1N padt]
     hbar m1 [expr {[finger XI1N 0] - [dv XI1N padhw]}] 14.9 [dv XI1N padt] 0.23
     vbar m3 15.0 $y_vbp [dv XI1P padb] 0.4
@@ -512,11 +533,11 @@ proc comparator_wiring {} {
 
     # o1: first-stage drains to the second stage's gates
     set ygate [expr {([dv XI2N padt] + [dv XI2P padb]) / 2.0}]
-    via1 [strip XI1N 1] 51.0
-    via1 [strip XI1P 0] 54.8
-    hbar m2 11.2 [strip XI1N 1] 51.0 0.3
-    hbar m2 11.2 [strip XI1P 0] 54.8 0.3
-    vbar m2 11.2 51.0 54.8 0.3
+    via1 [strip XI1N 1] 55.3
+    via1 [strip XI1P 0] 59.1
+    hbar m2 11.2 [strip XI1N 1] 55.3 0.3
+    hbar m2 11.2 [strip XI1P 0] 59.1 0.3
+    vbar m2 11.2 55.3 59.1 0.3
     hbar m2 9.2 11.2 $ygate 0.3
 
     # second and third stages: gates joined by a met1 column, drains joined on met2 round
@@ -546,25 +567,23 @@ comparator_wiring
 
 # ---- follower mode: boost, its source switch, gate capacitor, busy inverters, d1 clamp ----
 # A band between the tail and the mirror. Everything on busy, pk, bz and bs stays above the
-# VDD rail at 31.4, about 2 um or more from the hold node.
+# VDD rail at 34.95, and pk reaches down only to the tail switch's gates at 34.2, about 4 um
+# from the hold node.
 
 proc boost_wiring {} {
-    global y_busy y_vbp pitch_x x_d1
+    global y_busy y_vbp pitch_x x_d1 x_tail
 
-    # one n-well over the band, merged with the tail's and the pair's wells below (all on
-    # VDD), tapped by its own rail between the boost and the logic
-    rect nwell 0 31.9 $pitch_x 38.55
-    ntap_rail 36.25
+    # one n-well over the band, merged with the tail switch's well below (all on VDD),
+    # tapped by its own rail between the boost and the logic
+    rect nwell 0 34.5 $pitch_x 42.85
+    ntap_rail 40.55
 
-    # gate capacitor's diffusion down to the VDD rail, boost drains to the tail on a riser
-    # from the tail's drain strip
+    # gate capacitor's diffusion down to the VDD rail, boost drains to the tail riser
     foreach i {0 1 2} {
-        vbar m1 [strip XDG $i] 31.4 [expr {[dv XDG y1] + 0.1}] 0.23
+        vbar m1 [strip XDG $i] 34.95 [expr {[dv XDG y1] + 0.1}] 0.23
     }
-    foreach i {1 3} {via1 [strip XMB $i] 32.7}
-    hbar m2 [strip XMB 1] [strip XMB 3] 32.7 0.38
-    via1 [strip XMT 1] 29.75
-    vbar m2 [strip XMT 1] 29.75 32.7 0.3
+    foreach i {1 3} {via1 [strip XMB $i] 37.0}
+    hbar m2 [strip XMB 1] $x_tail 37.0 0.38
 
     # vbp: one met1 bar over the gate contacts of both, down to the vbp line
     set yg [dv XMB padt]
@@ -577,19 +596,19 @@ proc boost_wiring {} {
 
     # logic sources: PMOS down to the band's rail, NMOS up to the mirror's
     foreach {d i} {XPA 0 XPB 0 XSB 0 XSB 2 XSB 4 XSB 6 XSB 8 XSB 10 XSB 12 XSB 14 XSB 16} {
-        vbar m1 [strip $d $i] 36.25 [expr {[dv $d y1] + 0.1}] 0.23
+        vbar m1 [strip $d $i] 40.55 [expr {[dv $d y1] + 0.1}] 0.23
     }
     foreach {d i} {XNA 0 XNB 0 XCL 0} {
-        vbar m1 [strip $d $i] [expr {[dv $d y2] - 0.1}] 42.0 0.23
+        vbar m1 [strip $d $i] [expr {[dv $d y2] - 0.1}] 46.3 0.23
     }
 
     # bs: the switch's odd strips on a met2 bus, down to the boost's sources
     set y [expr {([dv XSB y1] + [dv XSB y2]) / 2.0}]
     foreach i {1 3 5 7 9 11 13 15} {via1 [strip XSB $i] $y}
     hbar m2 [strip XSB 1] [strip XSB 15] $y 0.3
-    foreach i {0 2 4} {strip_up XMB $i 34.8}
-    hbar m2 [strip XMB 0] [strip XSB 1] 34.8 0.3
-    vbar m2 [strip XSB 1] 34.8 $y 0.3
+    foreach i {0 2 4} {strip_up XMB $i 39.1}
+    hbar m2 [strip XMB 0] [strip XSB 1] 39.1 0.3
+    vbar m2 [strip XSB 1] 39.1 $y 0.3
 
     # gates: each inverter's pair joined in its column; pk on a met1 bar between the
     # contact lines, bz on the PMOS contact line
@@ -617,6 +636,14 @@ proc boost_wiring {} {
     hbar m2 $xd [expr {$xd + 0.58}] $ypk 0.3
     via1 [expr {$xd + 0.58}] $ypk 1
     hbar m1 [expr {$xd + 0.58}] [dv XCL cx] $ypk 0.23
+
+    # pk down the left edge to the gates of the tail switch and XSD on their contact line.
+    # The via sits 0.1 um above the line to keep clear of XSD's strips.
+    set y [dict get $::contact_lines switch]
+    hbar m2 0.75 $xd $yp 0.3
+    vbar m2 0.9 [expr {$y + 0.1}] $yp 0.3
+    via1 0.9 [expr {$y + 0.1}] 1
+    hbar m1 0.71 [expr {[finger XST 7] + [dv XST padhw]}] $y 0.23
 
     # bz: second inverter's drains to the switch's gate bar
     set xd [strip XPB 1]

@@ -99,7 +99,7 @@ drift after the close (1.33 LSB). At 1.62 V and -40 C the comparator's follower 
 ![cw_array layout](doc/plots/cw_array_layout.png)
 
 `layout/cw_array.tcl` draws the array in Magic from the kit's device generators (`make
-layout`; the picture is `make layout_plot`): 18 identical cells, 16 um by 58 um, in one
+layout`; the picture is `make layout_plot`): 18 identical cells, 16 um by 62.3 um, in one
 orientation, the two end cells as dummies. Each comparator's pair and mirror are
 common-centroid (A A B B B B A A) with a dummy finger at each end, the hold node runs from
 the switches through the MIM's top plate to the pair with no window or clear line across
