@@ -11,6 +11,7 @@
 #   make shift      the stored sample's shift by term, one cell at four corners (outside CI)
 #   make curves     the detector-like pulse for the datasheet (outside CI)
 #   make plots      the datasheet's curves from CI's runs, the pulse and the VCTRL sweep
+#   make linearity, sine, calibration, model_plots   long records through the model (outside CI)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
@@ -130,3 +131,25 @@ plots:
 	$(PYTHON) scripts/plot_bandwidth.py doc/plots/bandwidth.png tt=$(SPEC_DIR)/bandwidth/tt ss_hot=$(SPEC_DIR)/bandwidth/ss_hot
 	$(PYTHON) scripts/plot_noise.py doc/plots/noise.png $(foreach c,tt ss_hot ff_hot,$(c)=$(SPEC_DIR)/noise/$(c))
 	$(PYTHON) scripts/plot_vctrl.py doc/plots/vctrl.png $(foreach c,tt ss_cold ff_hot,$(c)=$(call SWEEP_RUN,$(c)))
+
+# ---- outside CI: long records through the model, from a model bench run's parameters ----
+# MODEL_JSON is the model.json that the model bench writes at MODEL_CORNER; the targets run no
+# simulation once it exists. Results go to build/model/.
+MODEL_CORNER ?= tt
+MODEL_RUN := build/signoff/cuewave.sim.model
+MODEL_JSON ?= $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model.json
+MODEL_OUT := build/model
+.PHONY: linearity sine calibration model_plots
+# signoff sim exits non-zero on a missed row too; the parameters are used if the bench wrote them
+$(MODEL_RUN)/spec/model/%/model.json:
+	$(SIGNOFF) sim signoff/cuewave.toml model --corner $* --out $(MODEL_RUN) || test -f $@
+linearity: $(MODEL_JSON)
+	$(PYTHON) scripts/model_report.py linearity $(MODEL_JSON) $(MODEL_OUT)
+sine: $(MODEL_JSON)
+	$(PYTHON) scripts/model_report.py sine $(MODEL_JSON) $(MODEL_OUT)
+calibration: $(MODEL_JSON)
+	$(PYTHON) scripts/model_report.py calibration $(MODEL_JSON) $(MODEL_OUT)
+# MODEL_PLOT_JSON: the model.json of each corner for the noise plot (the first also for the others)
+MODEL_PLOT_JSON ?= $(MODEL_JSON)
+model_plots: linearity
+	$(PYTHON) scripts/plot_model.py doc/plots $(MODEL_OUT)/model_linearity.json $(MODEL_PLOT_JSON)

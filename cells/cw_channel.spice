@@ -11,6 +11,7 @@
 + VDD VSS
 XTERM IN VCM cw_term
 XBIAS vbp vbn vbpc VDD VSS cw_bias
+XBCOPY vbn vbpa VDD VSS cw_bcopy
 XVCDL WCLK RUN VCTRL
 + win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15
 + winb0 winb1 winb2 winb3 winb4 winb5 winb6 winb7 winb8 winb9 winb10 winb11 winb12 winb13 winb14 winb15
@@ -25,7 +26,7 @@ Cw_rampbuf ramp VSS 15f
 * Input line from the termination to the array: ~100 um of met3, ~20 fF, ~2 ohm.
 Rw_in IN in_a 2
 Cw_in_a in_a VSS 20f
-XARR in_a VCLR ramp_a vbp busy
+XARR in_a VCLR ramp_a vbpa busy
 + win0 win1 win2 win3 win4 win5 win6 win7 win8 win9 win10 win11 win12 win13 win14 win15
 + winb0 winb1 winb2 winb3 winb4 winb5 winb6 winb7 winb8 winb9 winb10 winb11 winb12 winb13 winb14 winb15
 + clr0 clr1 clr2 clr3 clr4 clr5 clr6 clr7 clr8 clr9 clr10 clr11 clr12 clr13 clr14 clr15

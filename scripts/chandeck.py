@@ -168,7 +168,7 @@ Rclr vclr0 vclr 10
 """
 
 
-def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts):
+def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts, wave=None):
     """The ramp in the whole channel with nothing written, the comparators' holds left
     where the operating point puts them, busy raised WAKE + 2 counts before the release
     as the logic does. Prints ramp_start_v (one count after release) and ramp_end_v (last
@@ -176,8 +176,10 @@ def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts):
     by device in netlist order, so in a mismatch sample only a deck that holds cw_channel
     alone, as every whole-channel run does, has the channel's own ramp. The wake-up
     counts too: with busy high from the start the ramp ended 6.9 mV lower (10-bit, code
-    18, tt, extracted array, the span bench's trim search)."""
+    18, tt, extracted array, the span bench's trim search). With wave, the ramp line is
+    also written to that file (wrdata: time, V)."""
     t_end = t_rel_ns + counts * CCLK_NS
+    write = f"wrdata {wave} v(xch.ramp_a)\n" if wave else ""
     t_busy = busy_rise(t_rel_ns)
     return head(title, header, netlist) + f"""Vg gen 0 {2 * 0.6 - VCM}
 Rg gen in 50
@@ -201,7 +203,7 @@ XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 t
 set num_threads=1
 save xch.ramp_a
 tran 16n {t_end + 5}n
-meas tran ramp_start_v find v(xch.ramp_a) at={t_rel_ns + CCLK_NS}n
+{write}meas tran ramp_start_v find v(xch.ramp_a) at={t_rel_ns + CCLK_NS}n
 meas tran ramp_end_v find v(xch.ramp_a) at={t_end}n
 .endc
 .end

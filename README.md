@@ -174,10 +174,11 @@ means that everything that failed stands in `signoff/pending`, with its reason.
 |---|---|
 | cells/ | the analog blocks, one subcircuit a file, sizes explained beside the devices |
 | benches/ | plain ngspice benches, one a row of the specification or of the project; the outside-CI configurations (crossings, sweeps, shift) |
-| scripts/ | the command benches (capture, span, offset and power), the noise sum, their measurement code, the plots |
+| scripts/ | the command benches (capture, span, offset, power and model), the noise sum, their measurement code, the model's long records, the plots |
+| model/ | the Python model of the channel (`doc/model.rst`), fed by the model bench |
 | layout/ | the array's Magic script (kit device generators) and its LVS netlist writer |
 | rtl/, tb/ | the logic, its d_cosim wrapper, its self-checking bench and reset test |
 | flow/ | the OpenROAD-flow-scripts configuration and the script that runs it |
 | signoff/ | the configuration, the locked limits, the pending list |
 | tests/ | tests of the measurement code; tests/faults/ the planted faults |
-| doc/ | design review, design failures, crossings, plots |
+| doc/ | design review, design failures, crossings, the model, plots |
