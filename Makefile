@@ -12,6 +12,10 @@
 #   make curves     the detector-like pulse for the datasheet (outside CI)
 #   make plots      the datasheet's curves from CI's runs, the pulse and the VCTRL sweep
 #   make linearity, sine, calibration, model_plots   long records through the model (outside CI)
+#   make backtoback two conversions, RUN restarted right after BUSY falls or 3 us later (outside CI)
+#   make stopphase  RUN's fall across a WCLK period, and CONV's delay after it (outside CI)
+#   make rampkick   the ramp line's kick from firing comparators (outside CI)
+#   make feedthrough  a held sample's move when the input steps after the close (outside CI)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
@@ -73,6 +77,7 @@ check: setup rtl layout
 	echo "== signoff/pending (not yet met or not yet built)"; cat signoff/pending; exit $$status
 
 # ---- outside CI: the review's sweeps and the corner crossings (results recorded in doc/) ----
+# benches/outside_ci.toml names the drawn array, so its runs need the layout built.
 # Each bench and corner runs into its own folder under build/outside_ci, because signoff sim
 # empties its output folder first and two corners of one bench must not share it.
 # OUTSIDE_JOBS runs (two by default) go at once.
@@ -83,6 +88,10 @@ RUNPHASE_CORNERS ?= ss_cold ff_hot tt
 CROSSING_CORNERS ?= ss_cold ff_hot_lv ff_cold_hv sf_cold sf_hot fs_cold fs_hot ff_passive_high ss_passive_low
 CROSSING_BENCHES ?= vcdl bandwidth trip_sweep follower_sweep ramp_top ramp8_top ramp_bottom rampbuf bias
 SWEEP_CORNERS ?= ss_cold
+BACKTOBACK_CORNERS ?= tt ss_cold ff_hot
+STOPPHASE_CORNERS ?= tt ss_cold
+RAMPKICK_CORNERS ?= tt ss_cold ff_hot
+FEEDTHROUGH_CORNERS ?= tt ss_cold ss_hot ff_hot
 OUTSIDE_JOBS ?= 2
 
 # $(call outside_runs,CONFIG,FOLDER,"bench corner" pairs,summary command)
@@ -99,15 +108,23 @@ define outside_runs
 endef
 OUTSIDE_TABLES = echo "== $(1)"; cat $(OUTSIDE_DIR)/$(1)/*/spec/table.md | grep -v '^| Row\|^|---' | sort -u;
 
-.PHONY: crossings sweeps runphase vctrl_sweep
+.PHONY: crossings sweeps runphase vctrl_sweep backtoback stopphase rampkick feedthrough
 crossings:
 	$(call outside_runs,$(CROSSINGS),crossings,$(foreach c,$(CROSSING_CORNERS),$(foreach b,$(CROSSING_BENCHES),"$(b) $(c)")),$(call OUTSIDE_TABLES,crossings))
-sweeps:
+sweeps: layout
 	$(call outside_runs,$(OUTSIDE),sweeps,$(foreach c,$(SWEEP_CORNERS),"trip_sweep $(c)" "follower_sweep $(c)"))
-runphase:
+runphase: layout
 	$(call outside_runs,$(OUTSIDE),runphase,$(foreach c,$(RUNPHASE_CORNERS),"runphase $(c)"))
-vctrl_sweep:
+vctrl_sweep: layout
 	$(call outside_runs,$(OUTSIDE),vctrl_sweep,"vctrl_sweep tt" "vctrl_sweep ss_cold" "vctrl_sweep ff_hot")
+backtoback: rtl layout
+	$(call outside_runs,$(OUTSIDE),backtoback,$(foreach c,$(BACKTOBACK_CORNERS),"backtoback $(c)") "backtoback_rest tt")
+stopphase: layout
+	$(call outside_runs,$(OUTSIDE),stopphase,$(foreach c,$(STOPPHASE_CORNERS),"stopphase $(c)" "convdelay $(c)"))
+rampkick: layout
+	$(call outside_runs,$(OUTSIDE),rampkick,$(foreach c,$(RAMPKICK_CORNERS),"rampkick $(c)"))
+feedthrough: layout
+	$(call outside_runs,$(OUTSIDE),feedthrough,$(foreach c,$(FEEDTHROUGH_CORNERS),"feedthrough $(c)"))
 
 # ---- outside CI: the stored sample's shift against its input, by term, at CI's corners ----
 SHIFT := benches/shift.toml

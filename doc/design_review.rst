@@ -56,8 +56,11 @@ simulations.
      - medium
      - Fixed stop latency from R3's synchroniser; the datasheet states the trigger-to-record
        relation.
-     - Not run yet: the capture with RUN swept across one WCLK period is a later make target
-       (listed in signoff/pending).
+     - ``make stopphase`` (outside CI; the whole channel, extracted array, RUN's fall at eight
+       phases of one WCLK period). Run at tt and ss_cold: the held frame is always the pulse
+       whose falling edge is the second WCLK fall after RUN's fall; its last window closes 17.4
+       to 24.4 ns after RUN's fall at tt (T = 7.94 ns). The datasheet is not written yet
+       (signoff/pending).
    * - R5
      - Latch semantics: already high and never fires both mean no edge; a cell above the ramp
        top can fire during the read; MODE8 changing mid-conversion.
@@ -251,8 +254,12 @@ change went to one reviewer with only the specification and the changed plan.
      - The boost's gate stays on vbp and a W=16 pfet switches its source; the 200 fF
        capacitor now decouples vbp in every cell. Drift on the hold bench stays under 1 LSB
        but at ss_cold.
-     - hold bench (CI, every corner). A bench of back-to-back conversions with RUN restarted
-       right after BUSY falls is not built (listed in signoff/pending).
+     - hold bench (CI, every corner). ``make backtoback`` (outside CI; the logic in d_cosim,
+       RUN raised 4.7 ns after BUSY falls, a second record and conversion): the second record
+       is whole, but at tt the second ramp starts 6.9 mV high and 1.8 % slow, and vbp is still
+       11.6 mV off; 16.1 mV and 3.5 % at ss_cold. The codes of a 0.325 V sample read 1.4 to
+       5.9 counts above the first conversion's at tt, ss_cold and ff_hot. Listed in
+       signoff/pending with its figures.
    * - P2
      - The exit step (-0.5 to -13 mV) was not budgeted at the span's ends: a 0.125 V sample
        at the worst corner less 2.5 sigma of offset lands below the ramp's start.
@@ -275,7 +282,10 @@ change went to one reviewer with only the specification and the changed plan.
      - Not gated in the logic, which sees neither RUN nor the line. CONV must follow RUN's
        fall by at least the stop latency (two WCLK periods) and 16 stage delays; the
        datasheet will state it (listed in signoff/pending until then).
-     - Not run: a sweep of CONV's delay after RUN falls is listed in signoff/pending with R4.
+     - ``make stopphase`` (outside CI, convdelay bench; BUSY 8 ns after CONV, the logic's
+       earliest). Run at tt and ss_cold with RUN just after a WCLK fall: CONV at the rule
+       moves no held sample by more than 0.02 mV (0.04 mV at ss_cold); 8 ns early one window
+       is still open (0.30 and 0.95 mV), 12 ns early nine are (2.4 and 1.7 mV), not 10-18 mV.
    * - P5
      - With the ramp line forced high, the buffer's stage 2 would sink 100-250 uA through the
        park switch if it were an NMOS common-source stage.
