@@ -7,7 +7,10 @@
 * NMOS-mirror load at ~0.4-0.7 V would sit above the pair's source there).
 * Stage 2: PMOS common source into an NMOS sink in weak inversion (out down to 0.10 V).
 * Miller Cc with a poly nulling resistor from out to the stage-1 output.
-* Currents at tt (vbp unit = 5 uA): tail 5 uA, folds 2 x 5 uA, stage 2 20 uA, bias 3 x 5 uA.
+* Currents at tt (vbp unit = 5 uA): tail 10 uA, folds 2 x 7.5 uA, stage 2 40 uA, bias 3 x 5 uA.
+* The ramp line lags the ramp by ~1/(2 pi UGF) after the release, and that knee is the
+* ramp's INL: at 3.5 MHz (ss_cold, tail 5 uA, Cc 1 pF) it read 5.5 LSB, at 7.3 MHz 0.8 LSB
+* (model bench, schematic).
 *
 .subckt cw_rampbuf in out vbp busy VDD VSS
 * ---- local bias from vbp: three copies of the vbp unit (W=4 L=2)
@@ -27,8 +30,9 @@ XNX ny nb VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps
 XNW pw nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPW pw pw VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * ---- stage 1
-XPT tail pw VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* pair: W=60 L=0.3, 2.5 uA each (weak inversion), body on the tail (own n-well). The ramp
+* tail: 2 x the pw diode, 10 uA
+XPT tail pw VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pair: W=60 L=0.3, 5 uA each (weak inversion), body on the tail (own n-well). The ramp
 * starts at vrst plus this stage's offset, ~5 mV sigma with a W=30 L=0.15 pair and L=1 sinks
 * and ~3.4 mV now (buffer alone, tt, 12 mismatch draws). At L=0.2 one mismatch sample of the
 * offset bench put a 0.125 V cell below the ramp's start; L=0.3's higher |Vgs| costs the
@@ -36,28 +40,29 @@ XPT tail pw VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps
 * P1 takes in (+), P2 takes out (-)
 XP1 f2 in tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XP2 f1 out tail tail sky130_fd_pr__pfet_01v8 w=60 l=0.3 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* fold sinks: nb copies, 5 uA each (2.5 from the pair + 2.5 for the cascode branch)
-XNS1 f1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNS2 f2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* fold sinks: nb copies, 7.5 uA each (5 from the pair + 2.5 for the cascode branch)
+XNS1 f1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XNS2 f2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * NMOS cascodes, W/L = 20 at 2.5 uA
 XNC1 o1 ncy f1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNC2 o2 ncy f2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * PMOS mirror load, W/L = 20 (moderate inversion, |Vgs| ~0.8-0.9 V leaves the cascodes room)
 XPL1 o1 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPL2 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ---- stage 2: 8 x the load pfet (20 uA at the same density: no systematic offset)
-XPO out o2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XNO out nb VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6
-* ---- Miller compensation: Cc ~1 pF MIM (22 x 22 um), Rz ~4.9 kohm poly (w=1 l=100)
-XCC o2 cz sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRZ cz out sky130_fd_pr__res_generic_po w=1 l=100
+* ---- stage 2: 16 x the load pfet (40 uA at the same density: no systematic offset); twice
+* the stage-1 current keeps its pole ahead of the doubled UGF (PM 63.6-68.9 deg)
+XPO out o2 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
+XNO out nb VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=2 ad=92.8 as=92.8 pd=640.6 ps=640.6
+* ---- Miller compensation: Cc ~0.8 pF MIM (20 x 20 um), Rz ~3.4 kohm poly (w=1 l=70)
+XCC o2 cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRZ cz out sky130_fd_pr__res_generic_po w=1 l=70
 * ---- Park: while busy is low (the line records, or idle) the ramp line is pulled to VDD, so
 * every comparator's ramp-side device is off and its tail follows its hold (see cw_comp). The
-* W=2 pfet holds the line within ~30 mV of VDD against stage 2's 20 uA sink; once busy rises
-* the sink slews the line (~1 pF) down to the reset level in ~0.1 us.
+* W=4 pfet holds the line within ~30 mV of VDD against stage 2's 40 uA sink; once busy rises
+* the sink slews the line (~1 pF) down to the reset level in ~0.05 us.
 XPK1 pkr busy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNK1 pkr busy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPK2 bzr pkr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNK2 bzr pkr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPK3 out bzr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPK3 out bzr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cw_rampbuf

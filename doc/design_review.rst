@@ -27,8 +27,9 @@ simulations.
        attempts at the comparator's tail are recorded in the design failures (45).
      - ``make sweeps`` (benches/trip_sweep.sp and benches/follower_sweep.sp at ss_cold; outside
        CI). Run: trip error 1.1 mV at most over 0.10-0.55 V; the comparator's tail current
-       falls to 82 % of its value at 0.10 V at 0.55 V, a miss against the review's 90 %
-       (listed in signoff/pending); 70.0 % at sf 1.62 V -40 C and 68.7 % at ss 1.62 V -40 C with
+       falls to 83.1 % of its value at 0.10 V at 0.55 V (82.5 % before the tail source moved
+       off the tail, design failures 50), a miss against the review's 90 % (listed in
+       signoff/pending); 70.0 % at sf 1.62 V -40 C and 68.7 % at ss 1.62 V -40 C with
        low passives (``make crossings``). The buffer's tail keeps 88.7 % at sf 1.62 V -40 C
        since its pair grew for offset. The span bench's trips at 0.525 V at every corner (CI).
    * - R2
@@ -59,8 +60,7 @@ simulations.
      - ``make stopphase`` (outside CI; the whole channel, extracted array, RUN's fall at eight
        phases of one WCLK period). Run at tt and ss_cold: the held frame is always the pulse
        whose falling edge is the second WCLK fall after RUN's fall; its last window closes 17.4
-       to 24.4 ns after RUN's fall at tt (T = 7.94 ns). The datasheet is not written yet
-       (signoff/pending).
+       to 24.4 ns after RUN's fall at tt (T = 7.94 ns), as the datasheet states.
    * - R5
      - Latch semantics: already high and never fires both mean no edge; a cell above the ramp
        top can fire during the read; MODE8 changing mid-conversion.
@@ -132,8 +132,8 @@ simulations.
      - high
      - The reference gain comes from whole-channel conversions at two unclipped input levels,
        read as codes at the same corner and trim, not used to set the model's parameters.
-     - The model bench (not built yet; listed in signoff/pending with this rule in its
-       description).
+     - The model bench (CI, every corner): its reference codes come from whole-channel
+       conversions at 0.175 and 0.475 V that nothing in the model reads.
 
 Review of the first cut
 =======================
@@ -197,15 +197,17 @@ named there.
      - high
      - Recording mode (case P1 below): while the line records, the ramp line is parked at
        VDD, the comparator is a boosted source follower with its mirror clamped, and its tail
-       settles within ~0.2 ns. Three attempts inside the five-transistor comparator failed
-       first (doc/failures.rst).
+       settles within ~0.2 ns; the tail source moves off the tail while the line records, so
+       the tail also settles at ss_cold. Three attempts inside the five-transistor comparator
+       failed first (doc/failures.rst).
      - capture bench (CI, every corner): ghost_lsb <= 1 (a row of the project's
        configuration).
    * - C6
      - CI took 42 minutes against an aim of 30 before the layout's checks and extracted runs.
      - medium
-     - Searches predict their answer and confirm it with one run; shorter records at the
-       product's clock; each bench's minutes measured.
+     - Searches predict their answer and confirm it with one run; records of one frame with
+       the holds set to the level; the extracted array with its identical fingers merged;
+       each bench's minutes measured.
      - README: each bench's minutes in CI and the total, from a clean clone.
    * - C7
      - Figures in comments and in the pending list cited runs outside the project;
@@ -272,16 +274,18 @@ change went to one reviewer with only the specification and the changed plan.
      - Recording mode at ss_cold, 1.62 V, top of the span: the boosted tail of a 0.525 V
        sample sits within ~0.1 V of VDD, the boost leaves saturation and the follower slows.
      - medium
-     - Confirmed: the hold bench reads 1.39 LSB at ss_cold (0.36 at tt; CI). Not mended; the row
-       stays pending at that corner with its figure.
+     - Confirmed: the hold bench read 1.39 LSB at ss_cold (0.36 at tt; CI). Mended by moving
+       the tail source off the tail while the line records (a switch, with a sink that keeps
+       the source saturated): 0.69 LSB at ss_cold (hold bench, schematic; design failures
+       48-50), drawn in the array.
      - hold bench (CI, every corner).
    * - P4
      - CONV issued before the line has run out: a cell still tracking when busy rises misses
        the exit step and reads 10-18 mV high.
      - medium
      - Not gated in the logic, which sees neither RUN nor the line. CONV must follow RUN's
-       fall by at least the stop latency (two WCLK periods) and 16 stage delays; the
-       datasheet will state it (listed in signoff/pending until then).
+       fall by at least the stop latency (two WCLK periods) and 16 stage delays, as the
+       datasheet states.
      - ``make stopphase`` (outside CI, convdelay bench; BUSY 8 ns after CONV, the logic's
        earliest). Run at tt and ss_cold with RUN just after a WCLK fall: CONV at the rule
        moves no held sample by more than 0.02 mV (0.04 mV at ss_cold); 8 ns early one window
@@ -291,7 +295,7 @@ change went to one reviewer with only the specification and the changed plan.
        park switch if it were an NMOS common-source stage.
      - low
      - Not the case here: stage 2 is a PMOS common source into an NMOS sink on a fixed bias
-       (nb), so the park switch carries the sink's ~20 uA.
+       (nb), so the park switch carries the sink's ~40 uA.
      - rampbuf and noise benches (CI) with busy high; the recording-mode channel runs of the
        capture and span benches.
    * - P6
@@ -300,7 +304,8 @@ change went to one reviewer with only the specification and the changed plan.
      - low
      - The model's gain must come from block runs that include the write switch and the mode
        change.
-     - The model bench (not built yet; its pending row carries the rule).
+     - The model bench (CI, every corner): its cells runs write the array through the switches
+       and leave recording mode as a conversion does.
    * - P7
      - Every conversion bench is 512 ns longer, which the CPU budget did not count.
      - low

@@ -329,3 +329,34 @@ changed comparator in place of cw_comp:
     via); and no p-tap within 15 um of that nfet (LU.2; a tap under its source). The cell
     grew from 58.0 to 62.3 um in height on the same 16 um pitch; the array passes DRC and
     LVS and its held_sample row (1.98-3.41 mV at tt, ss_hot and ff_hot, limit 9 mV).
+52. **Ramp INL 5.4 LSB at tt on the model** (model bench: 5.42 at tt, 3.53 at ss_cold, 4.60 at
+    ff_hot). The slope fell by about 4 % over a 10-bit conversion at tt. As BUSY rises the 18
+    comparators switch their boost sources off, and the boosts' gate capacitance pulled vbp
+    from 0.520 to 0.508 V (tt). vbp is the beta multiplier's core node and settles with about
+    1 us, so at the release it was still 10 mV low and the ramp legs on it carried more
+    current early in the conversion. The same disturbance depended on the record and the held
+    levels, so at ss_cold the conversions' ramps ran 6.2 and 9.0 mV above the model's ramp
+    run (1.14 % gain error). Fix: the array's comparators on a vbp of their own (cw_bcopy, a
+    copy of the reference's vbp branch fed from vbn), which recovers in about 80 ns against
+    the cells' 3.6 pF. The bow is gone (slope change under 0.2 % at tt) and the gain error is
+    0.41 % at tt and 0.10-0.22 % at the other corners (model bench, before 53).
+53. **Ramp INL 5.5 LSB at ss_cold after 52**: a knee, not a bow. After the release the ramp
+    line waited about 20 ns at 0.1 V before it followed the ramp, the lag of a follower whose
+    unity-gain frequency was 3.5 MHz at ss_cold (5.6 MHz at tt, rampbuf bench); from count 20
+    on the ramp lay within 0.13 LSB of its line. Halving Cc alone took the phase margin to
+    51 deg (ff_hot). Fix: the buffer's first stage at twice the current (tail 10 uA), its second
+    stage at twice the current to keep its pole ahead, Cc 0.8 pF and Rz 3.4 kohm, the park
+    switch at W=4: unity gain at 7.3 MHz (ss_cold) to 15.4 MHz (ff_hot), phase margin 63.6 to
+    68.9 deg, gain margin 15.5 dB or more (rampbuf bench), ramp INL 0.80 LSB at ss_cold and
+    1.23 LSB at ss_hot (model bench).
+54. **A conversion started right after BUSY falls does not read as the one before it** (design
+    review P1; make backtoback, extracted array, logic in d_cosim, 0.325 V, 10-bit, run before
+    50 and 52). At the end of a conversion the reset switch joins the 8 pF ramp capacitor (at
+    about 0.55 V) to vrst, whose 3.9 pF decoupling and ~14 kohm divider take about 180 ns (tt)
+    to 240 ns (ss_cold) a time constant to return to 0.1 V. BUSY's fall also moved vbp by
+    18 mV (tt). With the next release 692 ns after BUSY fell, the ramp started 6.9 mV (tt) and
+    16.1 mV (ss_cold) high and ran 1.8 % and 3.5 % slow; a 0.325 V sample read 1.4 to 5.9
+    counts above the first conversion, and 7.1 counts above after a 3 us pause. Not mended:
+    the candidates are a stiffer vrst (a lower divider or a buffer) and a logic rule for the
+    least time from BUSY's fall to the next release. The vbp part of it is what 52 removed
+    from the ramp's bias; the run has not been repeated since.

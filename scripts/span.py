@@ -2,9 +2,9 @@
 
 At signoff's corner: the product's clock (VCTRL searched for 500 ps a stage on the
 delay line alone, WCLK at 16 stage delays), the termination's divider, a trim search on
-the whole channel's ramp in each mode
-(R2: the ramp must start at or below 0.11 V and end at 0.54-0.55 V at the last count in
-both modes), then the whole channel with WCLK high for 8, 8.5 and 9 stage delays (R9):
+the whole channel's ramp in 8-bit mode
+(R2: the ramp must start at or below 0.11 V and end at 0.54-0.55 V at the last count; the
+model bench's ramp search holds the 10-bit mode to the same at every corner), then the whole channel with WCLK high for 8, 8.5 and 9 stage delays (R9):
 0.125 V and then 0.525 V written into all cells, stop, an 8-bit conversion released by
 the bench (no logic), and the ramp read at each comparator's edge (R11); the 0.125 V
 run ends once the ramp has passed it by 50 mV. Prints
@@ -50,7 +50,6 @@ def main():
     gain = cd.pad_gain(header, netlist, workdir, log)
     trim8 = cd.trim_search(header, netlist, workdir, log, mode8=True)
     code8, s8, e8 = trim8
-    code10, s10, e10 = cd.trim_search(header, netlist, workdir, log, mode8=False, first=code8)
     margins, spreads = [], []
     for high in HIGH_STAGES:
         at = clock.with_high(high)
@@ -65,10 +64,7 @@ def main():
     print(f"vctrl_v = {clock.vctrl:.4f}")
     print(f"stage_ps = {clock.stage_ps:.2f}")
     print(f"wclk_period_ns = {clock.tper_ns:.4f}")
-    print(f"trim10_code = {code10}")
     print(f"trim8_code = {code8}")
-    print(f"ramp10_start_mv = {s10 * 1e3:.2f}")
-    print(f"ramp10_end_mv = {e10 * 1e3:.2f}")
     print(f"ramp8_start_mv = {s8 * 1e3:.2f}")
     print(f"ramp8_end_mv = {e8 * 1e3:.2f}")
     print(f"margin_mv = {min(margins):.3f}")
