@@ -2,9 +2,10 @@
 
 At signoff's corner: the product's clock (VCTRL searched for 500 ps a stage on the
 delay line alone, WCLK at 16 stage delays), the termination's divider, a trim search on
-the whole channel's ramp in 8-bit mode
-(R2: the ramp must start at or below 0.11 V and end at 0.54-0.55 V at the last count; the
-model bench's ramp search holds the 10-bit mode to the same at every corner), then the whole channel with WCLK high for 8, 8.5 and 9 stage delays (R9):
+the whole channel's ramp in 8-bit mode (R2: the ramp must start at or below 0.11 V and end
+at 0.54-0.55 V at the last count; the model bench's ramp search holds the 10-bit mode to the
+same at every corner), then the whole channel with WCLK high for 8, 8.5 and 9 stage delays
+(R9):
 0.125 V and then 0.525 V written into all cells, stop, an 8-bit conversion released by
 the bench (no logic), and the ramp read at each comparator's edge (R11); the 0.125 V
 run ends once the ramp has passed it by 50 mV. Prints
