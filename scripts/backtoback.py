@@ -101,9 +101,6 @@ def deck(title, header, netlist, clock, plan, code, gain):
             changes += [(t_read + READ_STEP_NS * a, "{vdd}" if (a >> b) & 1 else 0)
                         for a in range(16)]
         addr.append(f"Va{b} as{b} 0 pwl({pwl_steps(0, changes)})\nRa{b} as{b} addr{b} 1k")
-    din = " ".join(f"di{k}" for k in range(31, -1, -1))
-    din_a = " ".join(f"di{k}" for k in range(31, 0, -1))
-    dout = " ".join(f"do{k}" for k in range(20, -1, -1))
     clock_file = f"{title.replace(' ', '_')}_cclk.txt"
     clock_lines, files[clock_file] = cd.cclk_source(clock_file, plan.t_end)
     holds = " ".join(f"xch.xarr.hold{k}" for k in range(16))
@@ -159,26 +156,7 @@ Vrstn rstns 0 pwl(0 0 20n 0 20.1n {{vdd}})
 Rrstn rstns rst_n 1k
 Vconv convs 0 pwl({conv})
 Rconv convs conv 1k
-Vmode m8s 0 0
-Rmode m8s mode8 1k
-{cd._levels("t", "trim", code, 8)}
-{chr(10).join(addr)}
-ain [addr3 addr2 addr1 addr0 {" ".join(f"comp{k}" for k in range(15, -1, -1))}
-+ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 mode8 conv rst_n] [{din_a}] bridge_in
-.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p
-actrl [{din}] [{dout}] cw_ctrl_logic
-.model cw_ctrl_logic d_cosim simulation="ivlng" delay=300p sim_args=["{os.path.abspath(cd.VVP)}"]
-aout [{dout}] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 busy qt7 qt6 qt5 qt4 qt3 qt2 qt1 qt0 qm8 qrr] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
-.ic v(xch.rampc)=0.1
-Rrr qrr ramp_rst 1k
-Rm8 qm8 mode8_q 1k
-""" + "\n".join(f"Rq{b} qt{b} trim_q{b} 1k" for b in range(8)) + """
-Rbusy busy busy_c 1k
-Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u(v(d3)-{vdd/2})
-+ + 16*u(v(d4)-{vdd/2}) + 32*u(v(d5)-{vdd/2}) + 64*u(v(d6)-{vdd/2}) + 128*u(v(d7)-{vdd/2})
-+ + 256*u(v(d8)-{vdd/2}) + 512*u(v(d9)-{vdd/2})
-""" + f"""
+{cd.logic_lines("0", code, chr(10).join(addr))}""" + f"""
 .control
 set num_threads=1
 save dword ramp_rst busy in xch.ramp_a xch.rampc xch.xramp.vrst xch.vbp {holds} {wins}

@@ -444,6 +444,39 @@ echo "pad_v = $&pad"
     return gain
 
 
+def logic_lines(m8, code, addr):
+    """The logic's pins in a channel deck, from MODE8 on: MODE8 and TRIM levels, ADDR
+    (`addr`, its sources), the d_cosim bridges and model, the logic's output drivers into
+    the channel, and dword, the read code as a voltage. CCLK, RST_N and CONV come before."""
+    din = " ".join(f"di{k}" for k in range(31, -1, -1))
+    din_a = " ".join(f"di{k}" for k in range(31, 0, -1))
+    dout = " ".join(f"do{k}" for k in range(20, -1, -1))
+    return f"""Vmode m8s 0 {{{m8}}}
+Rmode m8s mode8 1k
+{_levels("t", "trim", code, 8)}
+{addr}
+ain [addr3 addr2 addr1 addr0 {" ".join(f"comp{k}" for k in range(15, -1, -1))}
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 mode8 conv rst_n] [{din_a}] bridge_in
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p
+actrl [{din}] [{dout}] cw_ctrl_logic
+.model cw_ctrl_logic d_cosim simulation="ivlng" delay=300p sim_args=["{os.path.abspath(VVP)}"]
+aout [{dout}] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 busy qt7 qt6 qt5 qt4 qt3 qt2 qt1 qt0 qm8 qrr] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
+* the logic's output drivers (~1 kohm, a small standard cell) into the channel's pins. In the
+* operating point the bridges show the logic's outputs low (ramp released) until its reset
+* values arrive 300 ps in, so the ramp capacitor starts from its reset level (.ic) rather
+* than from wherever a released ramp settles in DC.
+.ic v(xch.rampc)=0.1
+Rrr qrr ramp_rst 1k
+Rm8 qm8 mode8_q 1k
+""" + "\n".join(f"Rq{b} qt{b} trim_q{b} 1k" for b in range(8)) + """
+Rbusy busy busy_c 1k
+Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u(v(d3)-{vdd/2})
++ + 16*u(v(d4)-{vdd/2}) + 32*u(v(d5)-{vdd/2}) + 64*u(v(d6)-{vdd/2}) + 128*u(v(d7)-{vdd/2})
++ + 256*u(v(d8)-{vdd/2}) + 512*u(v(d9)-{vdd/2})
+"""
+
+
 def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mode8,
                  t_conv_ns, counts, control="logic", hold_at_ns=None, tstep_ns=1.0,
                  power=False, gain=0.5, hold_ic=None, counts_run=None):
@@ -501,9 +534,6 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
             f"Va{b} as{b} 0 pulse(0 {{vdd}} {t_rd + 32 * (1 << b)}n 100p 100p "
             f"{32 * (1 << b) - 0.1}n {64 * (1 << b)}n)\nRa{b} as{b} addr{b} 1k"
             for b in range(4))
-        din = " ".join(f"di{k}" for k in range(31, -1, -1))
-        din_a = " ".join(f"di{k}" for k in range(31, 0, -1))
-        dout = " ".join(f"do{k}" for k in range(20, -1, -1))
         clock_file = f"{title.replace(' ', '_')}_cclk.txt"
         clock_lines, files[clock_file] = cclk_source(clock_file, t_end)
         drive = f"""
@@ -516,30 +546,7 @@ Vrstn rstns 0 pwl(0 0 20n 0 20.1n {{vdd}})
 Rrstn rstns rst_n 1k
 Vconv convs 0 pwl(0 0 {t_conv_ns}n 0 {t_conv_ns + 0.1}n {{vdd}} {t_conv_ns + 40}n {{vdd}} {t_conv_ns + 40.1}n 0)
 Rconv convs conv 1k
-Vmode m8s 0 {{{m8}}}
-Rmode m8s mode8 1k
-{_levels("t", "trim", code, 8)}
-{addr}
-ain [addr3 addr2 addr1 addr0 {" ".join(f"comp{k}" for k in range(15, -1, -1))}
-+ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 mode8 conv rst_n] [{din_a}] bridge_in
-.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=50p fall_delay=50p
-actrl [{din}] [{dout}] cw_ctrl_logic
-.model cw_ctrl_logic d_cosim simulation="ivlng" delay=300p sim_args=["{os.path.abspath(VVP)}"]
-aout [{dout}] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 busy qt7 qt6 qt5 qt4 qt3 qt2 qt1 qt0 qm8 qrr] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
-* the logic's output drivers (~1 kohm, a small standard cell) into the channel's pins. In the
-* operating point the bridges show the logic's outputs low (ramp released) until its reset
-* values arrive 300 ps in, so the ramp capacitor starts from its reset level (.ic) rather
-* than from wherever a released ramp settles in DC.
-.ic v(xch.rampc)=0.1
-Rrr qrr ramp_rst 1k
-Rm8 qm8 mode8_q 1k
-""" + "\n".join(f"Rq{b} qt{b} trim_q{b} 1k" for b in range(8)) + """
-Rbusy busy busy_c 1k
-Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u(v(d3)-{vdd/2})
-+ + 16*u(v(d4)-{vdd/2}) + 32*u(v(d5)-{vdd/2}) + 64*u(v(d6)-{vdd/2}) + 128*u(v(d7)-{vdd/2})
-+ + 256*u(v(d8)-{vdd/2}) + 512*u(v(d9)-{vdd/2})
-"""
+{logic_lines(m8, code, addr)}"""
         meas = "\n".join(f"meas tran code{a} find v(dword) at={t_rd + 32 * a + 27}n" for a in range(16))
         meas += f"\necho \"{CCLK_HISTORY}\"\neprint di0"
         saves = "dword"

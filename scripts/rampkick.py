@@ -22,12 +22,10 @@ BASE_NS = (-40.0, -12.0)
 LOOK_NS = (-12.0, 60.0)
 
 
-def ramp_deck(header, netlist, code, t_rel, t_end):
-    """The ramp and its buffer alone, the line loaded by its wire: the ramp at one count
-    and at the last count."""
-    return cd.head("ramp alone", header, netlist) + f"""
-XBIAS vbp vbn vbpc vdd 0 cw_bias
-Vbz bzs 0 pwl(0 0 {BUSY_NS}n 0 {BUSY_NS + 0.1}n {{vdd}})
+def ramp_lines(code, t_rel):
+    """BUSY, the ramp's release, MODE8 and TRIM, the ramp and its buffer on vbp, and the
+    ramp line's wire, as in the channel."""
+    return f"""Vbz bzs 0 pwl(0 0 {BUSY_NS}n 0 {BUSY_NS + 0.1}n {{vdd}})
 Rbz bzs busy 1k
 Vrr rrs 0 pwl(0 {{vdd}} {t_rel}n {{vdd}} {t_rel + 0.1}n 0)
 Rrr rrs ramp_rst 1k
@@ -38,7 +36,15 @@ XRAMP vbp vbpc vclr ramp_rst mode8 trim0 trim1 trim2 trim3 trim4 trim5 trim6 tri
 XRBUF rampc ramp vbp busy vdd 0 cw_rampbuf
 Rw_ramp ramp ramp_a 20
 Cw_ramp ramp 0 15f
-.ic v(rampc)=0.1
+.ic v(rampc)=0.1"""
+
+
+def ramp_deck(header, netlist, code, t_rel, t_end):
+    """The ramp and its buffer alone, the line loaded by its wire: the ramp at one count
+    and at the last count."""
+    return cd.head("ramp alone", header, netlist) + f"""
+XBIAS vbp vbn vbpc vdd 0 cw_bias
+{ramp_lines(code, t_rel)}
 .control
 set num_threads=1
 save ramp_a
@@ -96,18 +102,7 @@ Vclr0 clr 0 0
 * bias, ramp and buffer as in the channel; ramp line 20 ohm and 15 fF
 XBIAS vbp vbn vbpc vdd 0 cw_bias
 XBCOPY vbn vbpa vdd 0 cw_bcopy
-Vbz bzs 0 pwl(0 0 {BUSY_NS}n 0 {BUSY_NS + 0.1}n {{vdd}})
-Rbz bzs busy 1k
-Vrr rrs 0 pwl(0 {{vdd}} {t_rel}n {{vdd}} {t_rel + 0.1}n 0)
-Rrr rrs ramp_rst 1k
-Vm8 m8s 0 {{vdd}}
-Rm8 m8s mode8 1k
-{cd._levels("t", "trim", code, 8)}
-XRAMP vbp vbpc vclr ramp_rst mode8 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 rampc vdd 0 cw_ramp
-XRBUF rampc ramp vbp busy vdd 0 cw_rampbuf
-Rw_ramp ramp ramp_a 20
-Cw_ramp ramp 0 15f
-.ic v(rampc)=0.1
+{ramp_lines(code, t_rel)}
 
 XARR in_a vclr ramp_a vbpa busy
 + {cd.bus("win")}
