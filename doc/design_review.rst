@@ -311,3 +311,28 @@ change went to one reviewer with only the specification and the changed plan.
      - low
      - Measured in CI (README's table of bench minutes).
      - CI's own run.
+
+Later changes not put to a reviewer
+===================================
+
+Three changes came after the review of the recording mode and were not given to a reviewer
+of their own. None adds a control signal; each is covered by CI's runs at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Why
+     - Test or run that covers it
+   * - The comparator's tail source is steered to a sink while the line records, by two
+       switches on pk (cw_comp).
+     - The tail source in triode on the tail held the sample's drift at 1.33 LSB at ss_cold
+       (design failures 48-50).
+     - hold bench (0.69 LSB at ss_cold), capture bench's ghost, trip sweep (outside CI).
+   * - The array's comparators take their bias from a copy of vbp (cw_bcopy).
+     - Their mode change pulled the vbp of the ramp legs and bent the ramp (design failures
+       52).
+     - model bench (ramp INL and gain), span and offset benches.
+   * - The ramp buffer at twice the current, with a smaller Cc.
+     - Its lag after the release was the ramp's INL at the slow corners (design failures 53).
+     - rampbuf bench (phase and gain margin), model bench, noise bench.

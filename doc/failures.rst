@@ -250,7 +250,8 @@ changed comparator in place of cw_comp:
     1.2 mV between the zero and full runs) has not been separated from the solver's. Not
     mended: the cure is a smaller |Vgs| in the follower's path (a tail bias of its own with a
     lower saturation voltage, as R1 also needs), not a size in this topology. Both rows stay
-    listed at ss_cold.
+    listed at ss_cold. (Later the drift was mended another way, 48-50; the ghost stays
+    listed.)
 45. **R1: the comparator's current at the top of the range at ss_cold** (82.5 % at 0.55 V of
     its value at 0.10 V, against 90 %; trip_sweep bench, schematic). Every mirror of vbp has the
     reference's saturation voltage, so sizes alone move little. Three attempts on the trip
@@ -291,7 +292,10 @@ changed comparator in place of cw_comp:
     the line before its last one: with the holds alone set to the first level, the ghost
     read 0.69 LSB against 0.47 (tt). A one-pulse conversion at tt took 87 CPU-seconds
     against about 160, and an offset sample 7 CPU-minutes against 11. The solver's device
-    bypass was tried and dropped: it moved the ramp's end by 2.2 mV.
+    bypass was tried and dropped: it moved the ramp's end by 2.2 mV. CI's clean-clone run of
+    6ba3312 then took 41.4 minutes and 198 CPU-minutes, with the model bench (19 run-minutes)
+    and its fault (25) added: offset 61, span 32 and capture 31 run-minutes, against 111, 75
+    and 54. Still over the aim; not mended further.
 48. **The drift at ss_cold, attempt 1: a smaller tail source.** On the hold bench at ss_cold
     the drift is the tail still settling 0.2 to 0.5 ns after the close. With vbp held by an
     ideal source it grew to 1.44 LSB, so vbp is not the cause. About 20 fF of the tail's

@@ -63,8 +63,9 @@ model against whole-channel conversions that never feed it.
        comparator, and of the ramp legs
      - n_k and e_k (estimates, as in the noise bench)
    * - reference, at 0.175 and 0.475 V
-     - the whole channel at the same clock and trim, one frame before the converted one, a
-       10-bit conversion released by the bench (320 counts at 0.175 V)
+     - the whole channel at the same clock and trim, one frame written with every hold
+       starting at the level, a 10-bit conversion released by the bench (320 counts at
+       0.175 V)
      - nothing: codes from each comparator's first edge, for the gain check only
 
 The bench prints ``ramp_inl_lsb``, the largest deviation of the ramp from its best-fit line over
@@ -76,10 +77,10 @@ over the measured IN levels. It writes every parameter, the ramp and both sets o
 Results
 -------
 
-Every figure in this section is from the model bench (``signoff sim signoff/cuewave.toml model
---corner C``), with the model fed by block runs on the schematic ramp, buffer, bias, line and
+Every figure in this section is from the model bench in CI's clean-clone run of commit
+6ba3312, with the model fed by block runs on the schematic ramp, buffer, bias, line and
 termination and the extracted array, and the reference gain from whole-channel conversions on
-the same netlists. ss_hot was not run.
+the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -87,73 +88,78 @@ the same netlists. ss_hot was not run.
    * - Figure
      - tt
      - ss_cold
+     - ss_hot
      - ff_hot
      - Limit
    * - ramp INL (LSB)
-     - 5.42
-     - 3.53
-     - 4.60
+     - 0.86
+     - 0.81
+     - 1.24
+     - 0.86
      - at most 3
    * - gain error, model against transistors (%)
-     - 0.009
-     - 1.14
-     - 0.091
+     - 0.45
+     - 0.12
+     - 0.10
+     - 0.32
      - at most 1
    * - input-to-code gain, model (counts/V)
-     - 2284.4
-     - 2310.4
-     - 2302.1
+     - 2275.0
+     - 2310.2
+     - 2275.8
+     - 2313.8
      -
    * - input-to-code gain, reference (counts/V)
-     - 2284.6
-     - 2284.4
-     - 2300.0
+     - 2285.2
+     - 2307.5
+     - 2278.1
+     - 2321.3
      -
    * - model codes less reference codes, mean at 0.175 and 0.475 V
-     - +10.6, +10.5
-     - +17.9, +25.7
-     - +9.3, +9.9
+     - +6.2, +3.1
+     - +2.6, +3.4
+     - +3.4, +2.8
+     - +8.1, +5.8
      -
    * - trim code
-     - 71
-     - 177
+     - 73
+     - 178
+     - 117
      - 21
      -
    * - input-referred noise, kT/C and conversion (uV rms)
-     - 330
-     - 266
-     - 448
+     - 309
+     - 258
+     - 320
+     - 442
      -
-   * - CPU-minutes of the bench
-     - 11.7
-     - 12.5
-     - 11.0
+   * - minutes of the bench's run (one thread)
+     - 5.3
+     - 4.9
+     - 4.4
+     - 4.7
      -
 
-The ramp misses its row at every corner run. Its slope falls by about 4 % over a conversion at
-tt (0.456 mV a count over the first 200 counts, 0.437 over the last 200), because vbp, which
-biases the ramp legs, is still recovering from BUSY's rise when the ramp is released. The 18
-comparators switch their boost sources off as BUSY rises, and the boosts' gate capacitance pulls
-vbp down by about 12 mV. vbp is the core node of the beta multiplier and settles with a time
-constant of about 1 us, twice the wake-up (Design failures, 47). The INL plot below shows the
-bow and the slow start after the release.
+The first cut of the model found two faults in the circuits (Design failures, 52 and 53). The
+ramp's slope fell by 4 % over a conversion because the comparators' mode change pulled vbp,
+which biases the ramp legs, and vbp took a microsecond to recover; the comparators now have
+their own vbp copy. Then the ramp line lagged the ramp for about 20 ns after the release, a
+knee of 5.5 LSB at ss_cold, because the buffer's unity-gain frequency was 3.5 MHz there; the
+buffer now runs at twice the current with a smaller Cc. The INL plot below shows what is left:
+the first few counts after the release, within 1 LSB of the line.
 
-The model misses what the ramp does in a conversion with samples written. At ss_cold the
-reference's ramp ran 6.2 mV above the model's ramp at count 155 (0.175 V written) and 9.0 mV
-above it at count 840 (0.475 V), which accounts for 0.95 % of the 1.14 % gain error. The same
-vbp disturbance depends on the record and on the held levels, and a ramp run with nothing
-written does not see it. Presetting the ramp run's hold nodes to 0.325 V closed only a quarter
-of the gap (1.4 mV at count 155), so it was not kept. The model also reads 9 to 26 counts high
-against the reference at every corner. About 2 mV of this is the same ramp difference and the
-rest is in the held samples, which the cells run writes with bench windows in one frame where
-the reference records two frames through the line. The gain does not see such an offset.
+The model reads 3 to 8 counts high against the reference at every corner. Part of it is in
+the held samples, which the cells run writes with bench windows in one frame, and the gain
+does not see such an offset.
 
-Other limits of this first cut:
+Other limits of this model:
 
 - the window replay takes its edge shapes from cell 8 of the line run, which loads the line
   with schematic cells;
 - s_k holds what the sample does until the cells run's edge, 0.2-0.4 us after the release,
   and no drift over a longer conversion;
+- the held sample's move with an input step after the close (about 1 % of the step, the
+  feedthrough run) is not carried;
 - the noise terms are .noise estimates, as in the noise bench, and the sine records treat them
   as white and independent from sample to sample.
 
@@ -165,7 +171,8 @@ run (``MODEL_JSON``, by default the tt run under ``build/signoff/cuewave.sim.mod
 their results to ``build/model/``. ``make model_plots`` draws the plots below into
 ``doc/plots/``.
 
-The tables hold the ``make`` targets' results from the model bench's tt run (model).
+The tables hold the ``make`` targets' results from the model bench's tt run in CI's run of
+6ba3312 (model).
 
 .. list-table:: make linearity (noiseless sweep in 1/50 LSB steps, every cell, codes inside 0.125-0.525 V at IN)
    :header-rows: 1
@@ -173,36 +180,36 @@ The tables hold the ``make`` targets' results from the model bench's tt run (mod
    * - Figure
      - Worst cell
    * - DNL
-     - 0.057 LSB
+     - 0.037 LSB
    * - INL, end-point line of each cell
-     - 4.89 LSB
+     - 0.094 LSB
 
-.. list-table:: make sine (0.19 V about 0.325 V, 65536 samples in cell order, 330 uV rms at the input)
+.. list-table:: make sine (0.19 V about 0.325 V, 65536 samples in cell order, 309 uV rms at the input)
    :header-rows: 1
 
    * - Input
      - SNR
      - SINAD
      - ENOB
-   * - 0.96 MHz
+   * - 0.95 MHz
+     - 45.8 dB
+     - 45.8 dB
+     - 7.31
+   * - 0.95 MHz, calibrated
+     - 52.1 dB
+     - 52.1 dB
+     - 8.36
+   * - 31.3 MHz
      - 45.4 dB
-     - 42.9 dB
-     - 6.83
-   * - 0.96 MHz, calibrated
-     - 51.6 dB
-     - 45.3 dB
-     - 7.23
-   * - 31.5 MHz
-     - 45.1 dB
-     - 42.7 dB
-     - 6.80
-   * - 31.5 MHz, calibrated
-     - 50.5 dB
-     - 45.0 dB
-     - 7.19
+     - 45.4 dB
+     - 7.26
+   * - 31.3 MHz, calibrated
+     - 50.8 dB
+     - 50.8 dB
+     - 8.15
 
-SNR counts the cells' offset and gain spurs as noise. After calibration the ramp's bow, as
-harmonics, limits SINAD.
+SNR counts the cells' offset and gain spurs as noise. After calibration the noise of the
+held sample and the conversion limits it.
 
 .. list-table:: make calibration (per-cell offset and gain from 64 conversions at 0.135 and 0.515 V)
    :header-rows: 1
@@ -210,13 +217,13 @@ harmonics, limits SINAD.
    * - Figure
      - Value
    * - cell-to-cell offset sigma before calibration
-     - 0.89 mV
+     - 0.82 mV
    * - gain spread (max - min) before calibration
-     - 1.10 %
+     - 0.99 %
    * - largest static error after calibration, over 0.125-0.525 V
-     - 2.06 mV (4.7 LSB), the ramp's bow
+     - 0.28 mV (0.63 LSB)
    * - random error after calibration
-     - 340 uV rms
+     - 323 uV rms
 
 .. image:: plots/model_ramp_inl_tt.png
 
