@@ -55,7 +55,8 @@ an end dummy each side), `cw_vcdl` (with `cw_vsync`, `cw_dstage`, `cw_tap`), `cw
 
 The table is CI's own, from `.ci/run` in a clean clone with an empty HOME of commit 6ba3312,
 whose circuits and benches are the ones here; later commits changed documents, plots, the
-pending list's reasons and two bench scripts whose decks are unchanged. It is written by
+pending list's reasons, and the code that three bench scripts share (the CI benches' decks
+are byte for byte the same; the back-to-back bench outside CI gained comment lines). It is written by
 `scripts/results_table.py` from that run's `build/signoff/cuewave/spec/values.csv`, worst
 corner over tt, ss_cold, ss_hot and ff_hot unless the row names fewer, and the offset bench's
 ten mismatch samples at tt. "extracted" marks a row whose bench holds the drawn array
