@@ -364,3 +364,9 @@ changed comparator in place of cw_comp:
     the candidates are a stiffer vrst (a lower divider or a buffer) and a logic rule for the
     least time from BUSY's fall to the next release. The vbp part of it is what 52 removed
     from the ramp's bias; the run has not been repeated since.
+55. **The ghost at ss_cold was the solver's scatter** (2.21 LSB in CI's run of 6ba3312, capture
+    bench, extracted). The cells' differences between the run after a full-scale frame and
+    the one after a zero frame scattered by about +-0.4 mV, and one cell read -0.97 mV. The
+    same two decks at a relative tolerance of 1e-4 instead of the default 1e-3 gave +0.30 to
+    -0.21 mV, 0.68 LSB, and moved the zero run's holds by up to 0.83 mV. Fix: the capture
+    bench's zero and full runs take reltol=1e-4, at about twice their time.

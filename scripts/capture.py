@@ -49,11 +49,20 @@ class Record:
         self.t_end_in = self.t_conv + 2000.0
 
 
-def conversion(name, header, netlist, workdir, log, rec, code, vin_pwl):
+# The ghost compares held samples of two runs to a tenth of a millivolt. At the solver's
+# default relative tolerance (1e-3) the cells' differences scattered by +-0.4 mV, and to
+# -0.97 mV in one cell, at ss_cold (2.21 LSB); at 1e-4 the same zero and full decks gave
+# +0.30 to -0.21 mV (0.68 LSB) at about twice the time (ss_cold, extracted array). The zero
+# and full runs take it; the capture run's 8-bit step does not need it.
+GHOST_RELTOL = 1e-4
+
+
+def conversion(name, header, netlist, workdir, log, rec, code, vin_pwl, reltol=None):
     deck, files = cd.channel_deck(name, header, netlist, clock=rec.clock,
                                   t_stop_ns=rec.t_stop, vin_pwl=vin_pwl, code=code, mode8=True,
                                   t_conv_ns=rec.t_conv, counts=256, hold_at_ns="release",
-                                  tstep_ns=2.0, gain=rec.gain, hold_ic=vin_pwl[0][1])
+                                  tstep_ns=2.0, gain=rec.gain, hold_ic=vin_pwl[0][1],
+                                  reltol=reltol)
     names = ([f"code{k}" for k in range(16)] + [f"hold{k}" for k in range(16)] + ["vin_end"]
              + cd.record_figures())
     f = cd.run_deck(name, deck, names, workdir, log, files)
@@ -75,9 +84,11 @@ def main():
     code, rstart, rend = cd.trim_search(header, netlist, workdir, log, mode8=True)
     t_sw, t_end_in = rec.t_sw, rec.t_end_in
     zero = conversion("zero", header, netlist, workdir, log, rec, code,
-                      [(0, ZERO), (t_sw - 0.05, ZERO), (t_sw + 0.05, VLO), (t_end_in, VLO)])
+                      [(0, ZERO), (t_sw - 0.05, ZERO), (t_sw + 0.05, VLO), (t_end_in, VLO)],
+                      reltol=GHOST_RELTOL)
     full = conversion("full", header, netlist, workdir, log, rec, code,
-                      [(0, FULL), (t_sw - 0.05, FULL), (t_sw + 0.05, VLO), (t_end_in, VLO)])
+                      [(0, FULL), (t_sw - 0.05, FULL), (t_sw + 0.05, VLO), (t_end_in, VLO)],
+                      reltol=GHOST_RELTOL)
     ts = zero["ts"]
     t_edge = (ts[7] + ts[8]) / 2
     cap = conversion("capture", header, netlist, workdir, log, rec, code,

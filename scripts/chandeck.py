@@ -479,7 +479,7 @@ Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u
 
 def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mode8,
                  t_conv_ns, counts, control="logic", hold_at_ns=None, tstep_ns=1.0,
-                 power=False, gain=0.5, hold_ic=None, counts_run=None):
+                 power=False, gain=0.5, hold_ic=None, counts_run=None, reltol=None):
     """The whole channel.
 
     vin_pwl: list of (t_ns, V at IN) points; the 50 ohm generator's EMF is
@@ -498,6 +498,7 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
     counts_run (control="bench"): the run ends that many counts after the release, short
       of the last count, and prints no ramp_end_v.
     hold_ic: where given, every hold node starts at that level (V).
+    reltol: where given, the solver's relative tolerance (default 1e-3).
     hold_at_ns: where given, the held samples at that time (or "release": as ramp_rst
       falls) are printed as hold<k>.
     tstep_ns caps the solver's step. Returns the deck's text and the data files it
@@ -597,7 +598,7 @@ meas tran ramp_start_v find v(xch.ramp_a) at={t_rel + CCLK_NS}n"""
 * written at tt came back as 313-325 mV in the 16 holds. trtol=1 holds them within 10 uV of
 * a run with the logic in d_cosim, whose events cut the step as often (offset bench's
 * 0.325 V run at tt, schematic).
-.options trtol=1
+.options trtol=1{"" if reltol is None else f" reltol={reltol:g}"}
 * ---- input: 50 ohm generator
 Vg gen 0 pwl({emf})
 Rg gen in 50

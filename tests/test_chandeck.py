@@ -220,3 +220,14 @@ def test_bench_trips_of_a_run_that_ends_early(tmp_path, monkeypatch):
     assert states[0] == "never" and states[1:] == ["fired"] * 15
     # a cell that has not fired sits 1 mV past the ramp where the run ended
     assert trips[0] == pytest.approx(ramp[-1] + 1e-3)
+
+
+def test_solver_tolerance_only_where_asked(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    clock = cd.Clock(1.0, 500.0)
+    kw = dict(clock=clock, t_stop_ns=4.0, vin_pwl=[(0, 0.125), (90, 0.175)], code=72,
+              mode8=True, t_conv_ns=100.0, counts=256, hold_at_ns="release")
+    tight, _ = cd.channel_deck("a", "h.spice", "n.spice", reltol=1e-4, **kw)
+    plain, _ = cd.channel_deck("b", "h.spice", "n.spice", **kw)
+    assert re.search(r"^\.options trtol=1 reltol=0\.0001$", tight, re.M)
+    assert re.search(r"^\.options trtol=1$", plain, re.M)
