@@ -139,12 +139,12 @@ Results
 -------
 
 The table is written by ``scripts/results_table.py`` from the values of CI's clean-clone run
-of 6ba3312 (``build/signoff/cuewave/spec/values.csv``), at the four corners tt, ss_cold
+of 105db03 (``build/signoff/cuewave/spec/values.csv``), at the four corners tt, ss_cold
 (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C, passives high) and ff_hot (ff,
 1.98 V, 85 C, passives low), and the offset bench's ten fixed-seed mismatch samples at tt.
 "extracted" marks a row whose bench holds the drawn array (with the other blocks schematic),
 "model" a figure of the Python model fed by that corner's block runs, and "logic" the logic's
-bench and flow. Every row is met but the ghost at ss_cold. The two stretch rows, which gate
+bench and flow. Every row is met. The two stretch rows, which gate
 nothing, are missed: bandwidth 927 MHz against 1 GHz (ss_hot), and ramp INL 1.24 against
 1 LSB at ss_hot (met at the other three corners).
 
@@ -157,7 +157,9 @@ The main figures, worst corner first where it matters:
 - cell-to-cell offset before pedestal subtraction: 3.09 to 5.20 mV sigma over the ten samples;
 - ramp INL: 0.81 to 1.24 LSB at 10 bits (model), the model's gain within 0.45 % of the
   transistors';
-- a 0.3 V step captured at 8 bits: 1.10 % low at tt, 1.90 % at worst;
+- a 0.3 V step captured at 8 bits: 1.10 % low at tt, 1.31 % at worst;
+- ghost (what a cell holds after a full-scale and after a zero frame): 0.68 LSB at worst
+  (ss_cold), 10-bit;
 - power while converting: 0.855 mW at tt, without the termination and the logic.
 
 
@@ -173,7 +175,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    A 0.3 V step with a 100 ps edge through 50 ohm, captured by the 16 cells at 2 GS/s and
    converted at 8 bits, codes less the pedestal run's (capture bench, tt, extracted array,
-   CI's clean-clone run of 6ba3312).
+   CI's clean-clone run of 105db03).
 
 .. figure:: plots/pulse_tt.png
 
@@ -184,7 +186,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    Track-mode response from the 50 ohm source to the hold nodes of cells 0 and 15 at the
    three input levels (bandwidth bench, tt and ss_hot, extracted array, CI's clean-clone run
-   of 6ba3312).
+   of 105db03).
 
 .. figure:: plots/vctrl.png
 
@@ -194,7 +196,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 .. figure:: plots/model_ramp_inl_tt.png
 
    The ramp's deviation from its best-fit line at 10 bits (model bench, tt, model fed by the
-   whole-channel ramp run, CI's clean-clone run of 6ba3312).
+   whole-channel ramp run, CI's clean-clone run of 105db03).
 
 .. figure:: plots/model_linearity_tt.png
 
@@ -205,7 +207,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    Input-referred noise of a held sample by term (noise bench, tt, ss_hot and ff_hot, an
    estimate from .noise plus kT/C, extracted array with schematic buffer and comparator,
-   CI's clean-clone run of 6ba3312).
+   CI's clean-clone run of 105db03).
 
 .. figure:: plots/cw_array_layout.png
 
@@ -220,7 +222,8 @@ cw_ctrl goes through the kit's stock OpenROAD flow (sky130hd, CCLK at 4 ns) by
 cells, the rest taps, clock and timing buffers) on 16323 um2 of cells in a 40327 um2 die, and
 the flow's power report gives 9.1 mW at 250 MHz with its default switching activity. Worst
 setup slack is +0.213 ns and hold slack +0.116 ns over the slow and fast corners with a 5 %
-derate, with no routing, design-rule or antenna violation (CI's clean-clone run of 6ba3312).
+derate, with no routing, design-rule or antenna violation (CI's clean-clone run of
+105db03).
 
 The model
 ---------
@@ -230,7 +233,7 @@ pedestal, each sample instant's time-step error, the kT/C noise of the real hold
 ramp's nonlinearity, the comparator's trip shift and the conversion noise, each taken from a
 block run at the corner. Against whole-channel conversions at 0.175 and 0.475 V, which never
 feed it, its input-to-code gain agrees within 0.45 % at every corner (model bench, CI's
-clean-clone run of 6ba3312). Through the model at tt (``make linearity``, ``make sine``,
+clean-clone run of 105db03). Through the model at tt (``make linearity``, ``make sine``,
 ``make calibration``): DNL 0.037 LSB and INL 0.094 LSB at worst over the 16 cells within
 the input span, 7.3 ENOB for a 0.19 V sine at 1 and 31 MHz (8.2 to 8.4 after a per-cell
 offset and gain calibration, which leaves 0.28 mV of static error and 323 uV rms of random
@@ -328,9 +331,6 @@ sampling jitter is not simulated. The sampling instants move with the input leve
 
 These are open, each in ``signoff/pending`` with its figure:
 
-- The ghost at ss_cold, 2.21 LSB against 1 (capture bench, extracted). The drift that
-  caused it is mended (hold bench, 0.69 LSB); what is left is a cell-to-cell scatter of about
-  one LSB that has not been separated from the solver's.
 - The comparator's tail current at a 0.55 V input at ss_cold, 83.1 % of its value at 0.10 V
   against the 90 % that the review asks (trip sweep); the trip error stays under 2 mV.
 - A conversion started right after BUSY falls: the ramp started 6.9 mV (tt) to 16.1 mV
@@ -340,7 +340,7 @@ These are open, each in ``signoff/pending`` with its figure:
   causes, and has not been repeated.
 - A held sample moves by about 1 % of an input step that comes after its window closes
   (1.5 fF of wiring from the input line to each hold node).
-- CI's time: 41.4 minutes on 8 cores and 198 CPU-minutes (clean clone of 6ba3312) against
+- CI's time: 50.3 minutes on 8 cores and 238 CPU-minutes (clean clone of 105db03) against
   an aim of 30 minutes and 150 CPU-minutes.
 
 The runs outside CI (back-to-back conversions, the stop's phase and CONV's delay, the ramp

@@ -369,4 +369,6 @@ changed comparator in place of cw_comp:
     the one after a zero frame scattered by about +-0.4 mV, and one cell read -0.97 mV. The
     same two decks at a relative tolerance of 1e-4 instead of the default 1e-3 gave +0.30 to
     -0.21 mV, 0.68 LSB, and moved the zero run's holds by up to 0.83 mV. Fix: the capture
-    bench's zero and full runs take reltol=1e-4, at about twice their time.
+    bench's zero and full runs take reltol=1e-4, at about twice their time. In CI's run of
+    105db03 the ghost is 0.24 to 0.68 LSB at the four corners, and the capture bench took 56
+    run-minutes against 31.

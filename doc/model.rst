@@ -78,7 +78,7 @@ Results
 -------
 
 Every figure in this section is from the model bench in CI's clean-clone run of commit
-6ba3312, with the model fed by block runs on the schematic ramp, buffer, bias, line and
+105db03, with the model fed by block runs on the schematic ramp, buffer, bias, line and
 termination and the extracted array, and the reference gain from whole-channel conversions on
 the same netlists.
 
@@ -172,7 +172,7 @@ their results to ``build/model/``. ``make model_plots`` draws the plots below in
 ``doc/plots/``.
 
 The tables hold the ``make`` targets' results from the model bench's tt run in CI's run of
-6ba3312 (model).
+105db03 (model).
 
 .. list-table:: make linearity (noiseless sweep in 1/50 LSB steps, every cell, codes inside 0.125-0.525 V at IN)
    :header-rows: 1
