@@ -336,8 +336,8 @@ These are open, each in ``signoff/pending`` with its figure:
 - A conversion started right after BUSY falls: the ramp started 6.9 mV (tt) to 16.1 mV
   (ss_cold) high, because vrst recovers slowly from the ramp capacitor's charge at reset, and
   a 0.325 V sample read 1.4 to 5.9 counts above the first conversion's code (7.1 counts with
-  a 3 us pause, tt). The run predates the array's own vbp copy, which removed one of its two
-  causes, and has not been repeated.
+  a 3 us pause, tt). The run predates the array's own vbp copy, which takes the comparators'
+  switching off the ramp's bias and so bears on the second cause; it has not been repeated.
 - A held sample moves by about 1 % of an input step that comes after its window closes
   (1.5 fF of wiring from the input line to each hold node).
 - CI's time: 50.3 minutes on 8 cores and 238 CPU-minutes (clean clone of 105db03) against

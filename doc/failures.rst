@@ -362,8 +362,8 @@ changed comparator in place of cw_comp:
     16.1 mV (ss_cold) high and ran 1.8 % and 3.5 % slow; a 0.325 V sample read 1.4 to 5.9
     counts above the first conversion, and 7.1 counts above after a 3 us pause. Not mended:
     the candidates are a stiffer vrst (a lower divider or a buffer) and a logic rule for the
-    least time from BUSY's fall to the next release. The vbp part of it is what 52 removed
-    from the ramp's bias; the run has not been repeated since.
+    least time from BUSY's fall to the next release. The vbp part of it may be what 52 took
+    off the ramp's bias; the run has not been repeated since.
 55. **The ghost at ss_cold was the solver's scatter** (2.21 LSB in CI's run of 6ba3312, capture
     bench, extracted). The cells' differences between the run after a full-scale frame and
     the one after a zero frame scattered by about +-0.4 mV, and one cell read -0.97 mV. The
