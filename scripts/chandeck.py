@@ -215,18 +215,19 @@ def sync_run_ic(path, vd):
     state, q1 = q2 = 0, so that the first WCLK pulse enters the line. Left to the
     operating point, the flops' state differs from run to run (with 0.525 V at the input
     the first two pulses were held back)."""
-    low = ("a1", "a3", "q1", "c1", "c3", "q2")
-    high = ("a2", "b1", "b3", "c2", "d1", "d3")
-    terms = [f"v({path}.{n})=0" for n in low] + [f"v({path}.{n})={vd}" for n in high]
-    return ".ic " + " ".join(terms[:6]) + "\n+ " + " ".join(terms[6:])
+    return _sync_ic(path, vd, ("a1", "a3", "q1", "c1", "c3", "q2"),
+                    ("a2", "b1", "b3", "c2", "d1", "d3"))
 
 
 def sync_stop_ic(path, vd):
     """.ic lines that preset the synchroniser as one WCLK fall after RUN fell: the first
     flop holds the stop (q1 = 1), the second still runs (q2 = 0). With RUN low from the
     start, pulse 0 alone enters the line, and the gate shuts at its falling edge."""
-    low = ("a2", "b1", "b3", "c1", "c3", "q2")
-    high = ("a1", "a3", "q1", "c2", "d1", "d3")
+    return _sync_ic(path, vd, ("a2", "b1", "b3", "c1", "c3", "q2"),
+                    ("a1", "a3", "q1", "c2", "d1", "d3"))
+
+
+def _sync_ic(path, vd, low, high):
     terms = [f"v({path}.{n})=0" for n in low] + [f"v({path}.{n})={vd}" for n in high]
     return ".ic " + " ".join(terms[:6]) + "\n+ " + " ".join(terms[6:])
 
