@@ -70,10 +70,21 @@ clean:
 	rm -rf build
 
 # The README's test command: the tests, then every configuration, then the pending list.
+# The drawn blocks' configurations (a few minutes of DRC, LVS and short benches) run beside
+# the channel's on two cores, their reports printed after it. signoff shares its cores out
+# among the planted faults, three in cuewave, so the channel's configuration gets half as
+# many again as the machine has: the model fault's four corners then run at once.
+MAIN_CONFIG := signoff/cuewave.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+MAIN_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 .PHONY: check
 check: setup rtl layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || status=1; done; \
+	@status=0; pids=""; for c in $(SIDE_CONFIGS); do \
+	  $(SIGNOFF) run $$c -j 2 > build/$$(basename $$c .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	echo "== signoff run $(MAIN_CONFIG) -j $(MAIN_JOBS)"; $(SIGNOFF) run $(MAIN_CONFIG) -j $(MAIN_JOBS) || status=1; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(SIDE_CONFIGS); do echo "== signoff run $$c -j 2"; cat build/$$(basename $$c .toml).signoff.log; done; \
 	echo "== signoff/pending (not yet met or not yet built)"; cat signoff/pending; exit $$status
 
 # ---- outside CI: the review's sweeps and the corner crossings (results recorded in doc/) ----

@@ -3,7 +3,8 @@
 At signoff's corner: the product's clock (VCTRL searched for 500 ps a stage on the
 delay line alone, WCLK at 16 stage delays), a trim search on the whole channel's ramp (8-bit
 mode), then three runs of the whole channel with the logic in d_cosim, each: write,
-stop, one 8-bit conversion, read the 16 codes.
+stop, one 8-bit conversion, read the 16 codes (the full run ends at the ramp's release,
+since the ghost needs only its held samples).
   zero:    0.125 V (a zero frame), then 0.175 V from t_sw on, in the last frame;
   full:    0.525 V (a full-scale frame), then 0.175 V from t_sw on;
   capture: 0.175 V, then a 0.3 V step with a 100 ps edge through 50 ohm, placed
@@ -57,20 +58,23 @@ class Record:
 GHOST_RELTOL = 1e-4
 
 
-def conversion(name, header, netlist, workdir, log, rec, code, vin_pwl, reltol=None):
+def conversion(name, header, netlist, workdir, log, rec, code, vin_pwl, reltol=None, read=True):
+    """One record and its 8-bit conversion by the logic. With read False the run ends
+    just past the ramp's release, where the held samples are taken, and reads no code."""
     deck, files = cd.channel_deck(name, header, netlist, clock=rec.clock,
                                   t_stop_ns=rec.t_stop, vin_pwl=vin_pwl, code=code, mode8=True,
                                   t_conv_ns=rec.t_conv, counts=256, hold_at_ns="release",
                                   tstep_ns=2.0, gain=rec.gain, hold_ic=vin_pwl[0][1],
-                                  reltol=reltol)
-    names = ([f"code{k}" for k in range(16)] + [f"hold{k}" for k in range(16)] + ["vin_end"]
-             + cd.record_figures())
+                                  reltol=reltol, read=read)
+    codes = [f"code{k}" for k in range(16)] if read else []
+    names = codes + [f"hold{k}" for k in range(16)] + ["vin_end"] + cd.record_figures()
     f = cd.run_deck(name, deck, names, workdir, log, files)
-    run = {"codes": [f[f"code{k}"] for k in range(16)],
+    run = {"codes": [f[c] for c in codes],
            "ts": cd.check_record(name, f, rec.t_last_fall, rec.t_conv, rec.clock),
            "hold": [f[f"hold{k}"] for k in range(16)],
            "vin_end": f["vin_end"]}
-    log.write(f"{name}: codes {run['codes']}\n")
+    if read:
+        log.write(f"{name}: codes {run['codes']}\n")
     return run
 
 
@@ -88,7 +92,7 @@ def main():
                       reltol=GHOST_RELTOL)
     full = conversion("full", header, netlist, workdir, log, rec, code,
                       [(0, FULL), (t_sw - 0.05, FULL), (t_sw + 0.05, VLO), (t_end_in, VLO)],
-                      reltol=GHOST_RELTOL)
+                      reltol=GHOST_RELTOL, read=False)
     ts = zero["ts"]
     t_edge = (ts[7] + ts[8]) / 2
     cap = conversion("capture", header, netlist, workdir, log, rec, code,

@@ -288,7 +288,7 @@ class Clock:
 
 
 # where a corner's VCTRL search starts: about where it lands; 1.0 V where not listed
-VCTRL_FIRST = {"tt": 0.94, "ss_cold": 1.09, "ss_hot": 1.013, "ff_hot": 0.88}
+VCTRL_FIRST = {"tt": 0.9342, "ss_cold": 1.09, "ss_hot": 1.013, "ff_hot": 0.88}
 
 
 def product_clock(header, netlist, workdir, log):
@@ -480,7 +480,7 @@ Bdw dword 0 V = u(v(d0)-{vdd/2}) + 2*u(v(d1)-{vdd/2}) + 4*u(v(d2)-{vdd/2}) + 8*u
 
 def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mode8,
                  t_conv_ns, counts, control="logic", hold_at_ns=None, tstep_ns=1.0,
-                 power=False, gain=0.5, hold_ic=None, counts_run=None, reltol=None):
+                 power=False, gain=0.5, hold_ic=None, counts_run=None, reltol=None, read=True):
     """The whole channel.
 
     vin_pwl: list of (t_ns, V at IN) points; the 50 ohm generator's EMF is
@@ -490,7 +490,8 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
     (s), and vin_end, the input at the end.
     control = "logic": the logic in d_cosim: CONV rises at t_conv with MODE8 and
       TRIM = code at its inputs; after the conversion ADDR walks 0..15 and each
-      code is printed as code<k>.
+      code is printed as code<k>. With read False the run ends just past the ramp's
+      release (WAKE + 16 counts after CONV) and prints no code.
     control = "bench": no logic; the ramp is released at t_conv for `counts` counts
       from a 1 kohm driver; writes the ramp and comp<k> to TITLE_trips.txt (wrdata) and
       prints ramp_start_v / ramp_end_v at one count and at the last count; with
@@ -531,7 +532,7 @@ def channel_deck(title, header, netlist, *, clock, t_stop_ns, vin_pwl, code, mod
         # read: ADDR steps every 8 counts (32 ns); the logic's read pipeline shows the
         # addressed code 5 counts after ADDR settles, so D is read 27 ns into each step
         t_rd = t_conv_ns + (counts + WAKE + 12) * CCLK_NS + 2.0
-        t_end = t_rd + 16 * 32
+        t_end = t_rd + 16 * 32 if read else t_conv_ns + (WAKE + 16) * CCLK_NS
         addr = "\n".join(
             f"Va{b} as{b} 0 pulse(0 {{vdd}} {t_rd + 32 * (1 << b)}n 100p 100p "
             f"{32 * (1 << b) - 0.1}n {64 * (1 << b)}n)\nRa{b} as{b} addr{b} 1k"
@@ -549,7 +550,8 @@ Rrstn rstns rst_n 1k
 Vconv convs 0 pwl(0 0 {t_conv_ns}n 0 {t_conv_ns + 0.1}n {{vdd}} {t_conv_ns + 40}n {{vdd}} {t_conv_ns + 40.1}n 0)
 Rconv convs conv 1k
 {logic_lines(m8, code, addr)}"""
-        meas = "\n".join(f"meas tran code{a} find v(dword) at={t_rd + 32 * a + 27}n" for a in range(16))
+        meas = "\n".join(f"meas tran code{a} find v(dword) at={t_rd + 32 * a + 27}n"
+                         for a in range(16) if read)
         meas += f"\necho \"{CCLK_HISTORY}\"\neprint di0"
         saves = "dword"
     elif control == "bench":
@@ -631,15 +633,21 @@ meas tran vin_end find v(in) at={t_end - 1}n
     return deck, files
 
 
-# where a corner's trim search starts: about the code that it picks (both modes), so that
-# two runs settle it; 80 where the corner is not listed
-TRIM_FIRST = {"tt": 72, "ss_cold": 182, "ss_hot": 117, "ff_hot": 21}
+# where a corner's trim search starts: the code that it picked in CI's runs at that corner
+# (8-bit: capture and span; 10-bit: the model bench's ramp and power), so that the code and
+# its neighbour settle it in two runs; 80 where the corner is not listed
+TRIM_FIRST = {True: {"tt": 74, "ss_cold": 184, "ss_hot": 120, "ff_hot": 22},
+              False: {"tt": 73, "ss_cold": 178, "ss_hot": 117, "ff_hot": 21}}
+
+
+def trim_first(mode8):
+    return TRIM_FIRST[mode8].get(os.environ.get("SIGNOFF_CORNER", ""), 80)
 
 
 def trim_search(header, netlist, workdir, log, mode8, first=None):
     """The trim search (cwmeas.pick_trim) on the ramp in 8-bit or 10-bit mode."""
     if first is None:
-        first = TRIM_FIRST.get(os.environ.get("SIGNOFF_CORNER", ""), 80)
+        first = trim_first(mode8)
     counts = 256 if mode8 else 1024
     tag = "trim8" if mode8 else "trim10"
     t_rel = 50.0 + (WAKE + 2) * CCLK_NS

@@ -50,7 +50,6 @@ def ramp_at_counts(t, ramp, t_rel_ns):
 
 
 # ---- ramp: a short trim search on the whole channel's ramp, with the wake-up ----
-FIRST_TRIM = 80
 TRIM_AIM_V = 0.5465
 
 
@@ -61,7 +60,7 @@ def ramp_search(header, netlist, workdir, log):
     takes one or two runs where the full search takes three or four."""
     t_rel = 50.0 + (cd.WAKE + 2) * cd.CCLK_NS
     tried = {}
-    code = FIRST_TRIM
+    code = cd.trim_first(False)
     for _ in range(4):
         wave = f"ramp10_{code:03d}.txt"
         deck = cd.ramp_deck(f"model ramp, code {code}", header, netlist, code, False, t_rel,
