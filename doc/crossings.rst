@@ -331,29 +331,53 @@ RUN-phase sweep at the slow and fast corners
 --------------------------------------------
 
 The synchroniser and gate in front of the delay line must pass only whole WCLK pulses, whatever
-the phase of RUN's fall. ``make runphase`` sweeps RUN's fall from -300 to +300 ps around a
-rising and a falling WCLK edge in 20 ps steps (62 transients of the whole line with its 16
-cells) and prints the shortest pulse on node 0, the number of cells left near VCLR once the line
-has run out, and how many WCLK pulses entered the line after RUN fell. The testbench clocks the
-line at T = 4.4 ns (VCTRL = 1.4 V) at every corner, so a runt is any pulse shorter than
-T/2 - 50 ps = 2150 ps.
+the phase of RUN's fall. ``make runphase`` (``benches/runphase.sp``) simulates the front of the
+line as ``cw_vcdl`` wires it: the synchroniser and gate (``cw_vsync``), stage P and stages 0-2
+(``cw_dstage``) with the window and clear drivers of taps 0-2 (``cw_tap``), stage 3 and tap
+driver 3 as the load of tap 2, the V-to-I and soft-edge bias lines of ``cw_vcdl`` (copied into
+the testbench, as ``cw_vcdl`` has them inline), and three cells on taps 0-2 with the input at
+0.475 V and VCLR at 0.325 V. It runs at the product's clock: T = 8 ns, high 4.25 ns, with VCTRL
+searched at the start of each run for 500 +- 5 ps a stage, so that T is 16 stage delays at
+every corner (signoff gives a deck no corner name, and the locked corners take no parameters).
+RUN's fall is swept from -300 to +300 ps around WCLK's first rising edge and around its first
+falling edge, where the synchroniser's flops sample, in 5 ps steps (242 transients). Each
+transient ends 3 ns after the last pulse that the synchroniser can pass, once tap 2's window
+has closed. A runt is any pulse shorter than T/2 - 50 ps = 3950 ps. The figures below are from
+the working tree of 2026-12-21, schematic; the VCTRL search gave 1.0861 V and 499.5 ps a stage
+at ss_cold, 0.8747 V and 502.2 ps at ff_hot, and 0.9337 V and 496.6 ps at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - ss_cold
-     - ff_hot
+     - ss_cold, rising edge
+     - ss_cold, falling edge
+     - ff_hot, rising edge
+     - ff_hot, falling edge
+     - tt, rising edge
+     - tt, falling edge
    * - Shortest pulse on node 0 (runt_min_ps), ps
-     - >= 2150
-     - 2225
-     - 2175
+     - >= 3950
+     - 4226
+     - 4224
+     - 4278
+     - 4271
+     - 4231
+     - 4231
    * - Shortest pulse at the gate's output (gclk_min_ps), ps
      - none
-     - 2200
-     - 2175
+     - 4232
+     - 4232
+     - 4243
+     - 4245
+     - 4236
+     - 4237
    * - Cells left within 50 mV of VCLR (near_vclr_max)
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -361,15 +385,26 @@ T/2 - 50 ps = 2150 ps.
      - none
      - 1, 2
      - 1, 2
+     - 1, 2
+     - 1, 2
+     - 1, 2
+     - 1, 2
 
-No runt reaches the line and no cell is left cleared without a window at either corner. The
-count of pulses after RUN's fall changes at two phases. Near the falling edge it changes where
-the synchroniser's first flop samples RUN (about 110 ps before the edge at ss_cold, 30 ps at
-ff_hot), which gives the stop latency of whole periods that the design intends. Near the rising
-edge it changes where the gate's output rises (about 210 ps after WCLK at ss_cold, 130 ps at
-ff_hot), because a pulse that started before RUN fell is not counted. The sweep at tt is
-recorded with the design review's R3 row. The review asks for 5 ps steps; the testbench keeps
-20 ps because each transient takes 30 to 40 s.
+No runt reaches the line and no cell is left cleared without a window, at any of the 242 phases
+at each corner. Every run ends with all three cells within 50 mV of the input (written by the
+last pulse) and with the gate shut (the second flop high). The shortest pulses are the WCLK
+high time of 4250 ps within the numerical spread: with steps of at most 50 ps the widths read
+up to 25 ps short of those with 10 ps steps (rerun at the worst and the boundary phases of
+ss_cold and ff_hot, where the pulses on node 0 are 4247-4249 and 4279-4281 ps). The count of
+pulses after RUN's fall changes at one phase of each sweep. Near the falling edge it changes
+where the synchroniser's first flop samples RUN: between 105 and 100 ps before the edge at
+ss_cold (110 and 105 with 10 ps steps), 55 and 50 ps at tt, 35 and 30 ps at ff_hot. This is the
+stop latency of whole periods that the design intends. Near the rising edge it changes where
+the gate's output rises, between 175 and 180 ps after WCLK at ss_cold, 130 and 135 ps at tt,
+100 and 105 ps at ff_hot, because a pulse that started before RUN fell is not counted. The
+earlier testbench, the whole line in 20 ps steps at T = 4.4 ns (VCTRL = 1.4 V, shorter than
+16 stage delays at ss_cold), gave no runt either (shortest 2225 ps at ss_cold and 2175 ps at
+ff_hot against 2150 ps).
 
 Headroom sweeps at ss_cold
 --------------------------
@@ -413,5 +448,6 @@ minutes of CPU time. ``CROSSING_CORNERS`` and ``CROSSING_BENCHES`` narrow it, fo
 ``make sweeps`` and ``make runphase`` hold their figures to the limits given above, as rows of
 ``benches/outside_ci.toml``, and end with an error on a miss. ``make runphase`` runs ss_cold,
 ff_hot and tt, two at a time, into ``build/outside_ci/runphase``, and ``RUNPHASE_CORNERS``
-picks among them. Run alone, ss_cold took 38.5 minutes of wall time (37.8 minutes of CPU time)
-and ff_hot 36.7 minutes (36.7 minutes of CPU time).
+picks among them. ``make runphase RUNPHASE_CORNERS="ss_cold ff_hot"`` took 7.2 minutes of wall
+time for the two (14.3 minutes of CPU time, 1.3 to 2 s a transient); tt alone took 8.2 minutes,
+on a machine busy with other runs.
