@@ -317,21 +317,24 @@ XNX7n2 gdX7 m8b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XGX7p grX7 gdX7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGX7n grX7 gdX7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- reset: rampc held at vrst through an nfet; vrst = vclr x 4/13 from 13 equal poly units
-* (w=1 l=100, ~4.9 kohm each at tt; ~5 uA from vclr), decoupled by a 4 pF MIM
+* (w=1 l=20, ~1 kohm each at tt; ~26 uA from vclr), decoupled by a 4 pF MIM. At each reset the
+* ramp capacitor's charge lifts vrst by ~0.3 V; the divider's 2.7 kohm Thevenin resistance
+* takes it back in ~35 ns a time constant, so vrst has settled by the next release, 532 ns
+* after the reset at the shortest restart.
 XHR rampc rsti vrst VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ hold switch, Ron ~3 kohm
-XRT0 vclr rt0 sky130_fd_pr__res_generic_po w=1 l=100
-XRT1 rt0 rt1 sky130_fd_pr__res_generic_po w=1 l=100
-XRT2 rt1 rt2 sky130_fd_pr__res_generic_po w=1 l=100
-XRT3 rt2 rt3 sky130_fd_pr__res_generic_po w=1 l=100
-XRT4 rt3 rt4 sky130_fd_pr__res_generic_po w=1 l=100
-XRT5 rt4 rt5 sky130_fd_pr__res_generic_po w=1 l=100
-XRT6 rt5 rt6 sky130_fd_pr__res_generic_po w=1 l=100
-XRT7 rt6 rt7 sky130_fd_pr__res_generic_po w=1 l=100
-XRT8 rt7 vrst sky130_fd_pr__res_generic_po w=1 l=100
-XRB0 vrst rb0 sky130_fd_pr__res_generic_po w=1 l=100
-XRB1 rb0 rb1 sky130_fd_pr__res_generic_po w=1 l=100
-XRB2 rb1 rb2 sky130_fd_pr__res_generic_po w=1 l=100
-XRB3 rb2 VSS sky130_fd_pr__res_generic_po w=1 l=100
+XRT0 vclr rt0 sky130_fd_pr__res_generic_po w=1 l=20
+XRT1 rt0 rt1 sky130_fd_pr__res_generic_po w=1 l=20
+XRT2 rt1 rt2 sky130_fd_pr__res_generic_po w=1 l=20
+XRT3 rt2 rt3 sky130_fd_pr__res_generic_po w=1 l=20
+XRT4 rt3 rt4 sky130_fd_pr__res_generic_po w=1 l=20
+XRT5 rt4 rt5 sky130_fd_pr__res_generic_po w=1 l=20
+XRT6 rt5 rt6 sky130_fd_pr__res_generic_po w=1 l=20
+XRT7 rt6 rt7 sky130_fd_pr__res_generic_po w=1 l=20
+XRT8 rt7 vrst sky130_fd_pr__res_generic_po w=1 l=20
+XRB0 vrst rb0 sky130_fd_pr__res_generic_po w=1 l=20
+XRB1 rb0 rb1 sky130_fd_pr__res_generic_po w=1 l=20
+XRB2 rb1 rb2 sky130_fd_pr__res_generic_po w=1 l=20
+XRB3 rb2 VSS sky130_fd_pr__res_generic_po w=1 l=20
 XCD vrst VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44   $ vrst decoupling, ~3.9 pF
 * ---- ramp capacitor C_r: two 4 pF MIM (top plate c0 on rampc)
 XCR1 rampc VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6

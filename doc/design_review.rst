@@ -47,11 +47,14 @@ simulations.
        window after it.
      - high
      - RUN through a two-flop synchroniser on WCLK's falling edge, then a glitch-free gate.
-     - ``make runphase`` (benches/runphase.sp; outside CI, results in doc/crossings.rst). RUN's
-       fall swept +-300 ps around a WCLK rising and a falling edge in 20 ps steps (not 5 ps:
-       each run of the whole line takes ~37 s): shortest pulse on node 0 2175 (tt), 2225
-       (ss_cold) and 2175 ps (ff_hot) against T/2 - 50 ps = 2150 ps, no cell left near VCLR,
-       one or two WCLK pulses after RUN falls.
+     - ``make runphase`` (benches/runphase.sp; outside CI, results in doc/crossings.rst): the
+       synchroniser and gate, stage P and stages 0-2 with their tap drivers, and three cells, at
+       the product's clock (T = 8 ns, high 4.25 ns, VCTRL searched in the testbench for 500 ps a
+       stage). RUN's fall swept +-300 ps around a WCLK rising and a falling edge in 5 ps steps
+       (242 transients, ~7 minutes a corner). Run on the working tree of 2026-12-21
+       (schematic): shortest pulse on node 0 4226 and 4224 ps (ss_cold, rising and falling
+       edge), 4278 and 4271 ps (ff_hot), 4231 ps (tt) against T/2 - 50 ps = 3950 ps; no cell
+       left near VCLR; one or two WCLK pulses after RUN falls.
    * - R4
      - The record ends one whole WCLK period earlier or later depending on RUN's phase.
      - medium
@@ -336,3 +339,91 @@ of their own. None adds a control signal; each is covered by CI's runs at every 
    * - The ramp buffer at twice the current, with a smaller Cc.
      - Its lag after the release was the ramp's INL at the slow corners (design failures 53).
      - rampbuf bench (phase and gain margin), model bench, noise bench.
+
+Review of the corners, the drawn array, the model and the datasheet
+===================================================================
+
+The landed design with both configurations at SIGNOFF PASS went to a reviewer with the
+netlists, the layout script, the benches, the model, the datasheet, the pending list and a
+clean-clone CI run. The reviewer drove the channel with inputs that the benches never use
+(sines, a pulse) and ran the project's own outside-CI targets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - A sine of a few hundred MHz, 0.15 V about mid-span, written into the 16 cells and
+       corrected cell by cell from two DC records, leaves 2-3 mV rms about a fitted sine (about
+       five effective bits at 600 MHz), most of it in cells 0-7 (they close while window k+8
+       opens) and in cells 14 and 15.
+     - high
+     - Not mended yet. The causes (the opening cell's kick on the input line, the aperture
+       against level and slope) are to be found on a sine bench of the project.
+     - None yet: no bench of the project drives a sine. Listed in signoff/pending.
+   * - D2
+     - The extracted array couples every hold node to the input line (about 1.5 fF), so about
+       1 % of an input move after the close lands on every held sample.
+     - high
+     - Not mended yet: the layout must route the line away from the hold nodes or shield them.
+     - ``make feedthrough`` (outside CI, extracted array), figures in signoff/pending.
+   * - D3
+     - A conversion started right after BUSY falls reads low: the ramp capacitor's charge
+       dumped onto vrst at reset has not left vrst's decoupling at the next release, and the
+       second record's held samples differ from the first's by up to 1.6 mV.
+     - high
+     - vrst's divider at a fifth of its resistance, so vrst settles well inside the shortest
+       restart (design failures 58). The held samples' shift is partly mended by a faster
+       copy of vbp for the array (59); 1.0-1.25 mV and 2.1-2.6 counts remain, listed in
+       signoff/pending.
+     - restart bench (CI, every corner): the second ramp within 0.5 LSB of the first.
+       ``make backtoback`` (outside CI, tt, ss_cold, ff_hot).
+   * - D4
+     - A crowd of cells firing together moves the ramp line by about 1 LSB at ss_cold, and it
+       settles over about 100 ns.
+     - medium
+     - The ramp buffer's second stage at twice the current and a 0.8 pF MIM on its output
+       (design failures 60), at the cost of a knee in the ramp below 0.12 V.
+     - crowd bench (CI, every corner): fifteen cells firing together move the line by at most
+       0.5 LSB against a run in which none fires. ``make rampkick`` (outside CI) for one cell.
+   * - D5
+     - CI's clean-clone run took 54 minutes and 244 CPU-minutes on the machine of that run;
+       a 2-core machine would not finish it in CI's 120 minutes.
+     - high
+     - The searches start at each corner's answer, the capture's full run ends at the
+       release, and signoff starts the longest benches first, gives the model fault four
+       cores and runs the drawn array's configuration beside the channel's (design failures
+       57). The same commit took 26.7 minutes and 123 CPU-minutes on this project's present
+       machine, which is about twice as fast per run.
+     - CI's own clean-clone run (README's table of bench minutes).
+   * - D6
+     - The pending list held items that are no row's unmet figure, among them a trip sweep
+       that read the comparator's whole supply current as its tail current.
+     - medium
+     - The trip sweep reads the tail source's own current, which differs from the old figure
+       by under 1 nA (design failures 56). The restart and crowd cases are rows now, and the
+       outside-CI runs that stay in signoff/pending were rerun on 2026-12-21.
+     - ``make sweeps``, ``make backtoback``, ``make feedthrough``; signoff/pending.
+   * - D7
+     - The netlists carry design history (cw_comp, cw_sample).
+     - low
+     - Not mended yet.
+     - Reading.
+   * - D8
+     - The time base has no figure: the sample instants' spread under mismatch, their jitter
+       and their drift with supply and temperature are not measured.
+     - medium
+     - Not mended yet: the delay line is to be drawn and its instants measured extracted.
+     - None yet.
+   * - D9
+     - The logic's power (9.1 mW in the flow's report at 250 MHz) is ten times the analog
+       channel's, and the datasheet compares the reference's power a channel with the analog
+       channel alone.
+     - low
+     - Not mended yet.
+     - The flow's power report.

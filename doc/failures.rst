@@ -372,3 +372,50 @@ changed comparator in place of cw_comp:
     bench's zero and full runs take reltol=1e-4, at about twice their time. In CI's run of
     105db03 the ghost is 0.24 to 0.68 LSB at the four corners, and the capture bench took 56
     run-minutes against 31.
+56. **The trip sweep's tail figure was the comparator's whole supply current.**
+    benches/trip_sweep.sp read the current in the comparator's VDD pin, which feeds the
+    output branch and the inverters as well as the tail source. The bench now reads the tail
+    source's own drain current from a copy of XMT in the deck, its drain held at the cell's ts
+    by a unity-gain source (signoff supplies cw_comp from its own file, so nothing can sit in
+    series with XMT). On the bench's deck with device probes the copy agrees with XMT's
+    current and with the sum of the pair's currents to six digits (ss_cold and sf 1.62 V
+    -40 C). With the ramp 50 mV above the level the output stage is static, so the old figure
+    was already the tail's within 0.6 nA. The tail keeps 83.1 % of its 0.10 V current at
+    0.55 V at ss_cold, 70.2 % at sf 1.62 V -40 C and 99.1 % at tt, with trip errors of 1.1,
+    1.7 and 1.2 mV (trip_sweep, schematic, working tree of 2026-12-21). R1's tail stays open
+    at both cold corners at 1.62 V.
+57. **CI over its time aim** (design review D5: 54 minutes and 244 CPU-minutes on the machine
+    of that run). CI_TIME_PLACEHOLDER
+58. **A conversion restarted right after the one before it started high** (design review D3;
+    make backtoback on the circuits of aedccae, extracted array: the second ramp started
+    6.8 mV high at tt, 14.5 mV at ss_cold and 2.6 mV at ff_hot, and the codes read 11.1,
+    28.1 and 2.8 counts low on average). At every reset the 8 pF ramp capacitor, near 0.55 V,
+    is joined to vrst, whose 3.9 pF decoupling it lifts by ~0.3 V, and the divider's
+    13 kohm Thevenin resistance took ~170 ns a time constant to bring it back. The new
+    restart bench (two releases at the shortest restart that the logic allows, 532 ns from
+    the last count to the next release) read 36 LSB at tt and 64 LSB at ss_cold. Fix: the
+    divider's 13 poly units at l=20 instead of l=100 (2.7 kohm Thevenin, ~26 uA from VCLR):
+    0.017 LSB at tt and 0.13 LSB at ss_cold (restart bench, extracted array). The backtoback
+    run then starts the second ramp within 0.02 mV of the first.
+59. **The second record's held samples sit ~1.2-1.5 mV above the first's** (make
+    backtoback, 0.325 V, tt). It is common to every cell: about 0.4 mV is there at the close
+    and about 0.5 mV more comes with the exit step when busy rises. BUSY's fall pulls the
+    array's vbp copy (vbpa) by ~20 mV, and at 5 uA cw_bcopy's diode brought it back over
+    ~250 ns a time constant, so vbpa was still 20 mV off when the second record closed.
+    Attempt 1: cw_bcopy at four times its current, as four copies of the reference branch
+    (a single W=16 diode fell in another model bin and put vbpa 39 mV below vbp, which
+    raised every comparator's current). The shift falls from 1.53 to 1.22 mV and the codes
+    read 2.6 counts above the first conversion's on average (backtoback, tt). The rest is not
+    yet explained; it is listed in signoff/pending.
+60. **Fifteen comparators firing together moved the ramp line by 0.69 LSB at ss_cold** (crowd
+    bench, extracted array: 0.48 LSB at tt, 0.55 at ss_hot, 0.23 at ff_hot). The line dips
+    for ~10 ns starting ~6 ns after the comparators' outputs cross VDD/2, against the
+    buffer's output impedance, which at that speed is the second stage's. Fix: the second
+    stage at twice the current (80 uA, the same current density) with the park switch at
+    W=8, and a 0.8 pF MIM on the buffer's output: 0.27 LSB at tt, 0.39 at ss_cold, 0.31 at
+    ss_hot and 0.13 at ff_hot (crowd bench), phase margin 67.0 deg or more (rampbuf bench).
+    The cost is the ramp's knee after the release: the ramp INL at ss_hot goes from 1.25 to
+    2.21 LSB (model bench), all of it below 0.12 V, under the input span's start. The doubled
+    stage alone gave 2.10 LSB, the cap alone on the old stage 1.59 LSB but 59.3 deg at
+    ff_hot, and the doubled stage with Rz halved 2.44 LSB at 61.8 deg (ss_hot and ff_hot,
+    schematic ramp path). The knee's cause is not found yet.

@@ -10,6 +10,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 import cwmeas as m
 from cwmeas import MeasureError, read_figures
 
@@ -134,6 +136,21 @@ def run_deck(name, text, names, workdir, log, files=None):
     return read_figures(text_out, names)
 
 
+def read_wave(path, columns):
+    """Columns of a wrdata file: time, then the values of each vector."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise MeasureError(f"garbled waveform file {path}")
+    if data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, {2 * columns} expected")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
+
+
 def bus(prefix, n=16):
     return " ".join(f"{prefix}{k}" for k in range(n))
 
@@ -168,7 +185,14 @@ Rclr vclr0 vclr 10
 """
 
 
-def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts, wave=None):
+# the shortest restart that the logic allows: CONV raised as BUSY falls at the last count is
+# seen three counts later (synchroniser and edge detect), when BUSY rises again, and the ramp
+# is released WAKE + 2 counts after that
+RESTART_COUNTS = 3 + WAKE + 2
+
+
+def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts, wave=None,
+              restart=False):
     """The ramp in the whole channel with nothing written, the comparators' holds left
     where the operating point puts them, busy raised WAKE + 2 counts before the release
     as the logic does. Prints ramp_start_v (one count after release) and ramp_end_v (last
@@ -177,10 +201,20 @@ def ramp_deck(title, header, netlist, code, mode8, t_rel_ns, counts, wave=None):
     alone, as every whole-channel run does, has the channel's own ramp. The wake-up
     counts too: with busy high from the start the ramp ended 6.9 mV lower (10-bit, code
     18, tt, extracted array, the span bench's trim search). With wave, the ramp line is
-    also written to that file (wrdata: time, V)."""
+    also written to that file (wrdata: time, V). With restart, the ramp is reset and busy
+    falls at the last count, and a second conversion follows at the shortest restart
+    (RESTART_COUNTS), released at restart_time()."""
     t_end = t_rel_ns + counts * CCLK_NS
     write = f"wrdata {wave} v(xch.ramp_a)\n" if wave else ""
     t_busy = busy_rise(t_rel_ns)
+    rst, busy = f"{t_rel_ns}n {{vdd}} {t_rel_ns + 0.1}n 0", f"{t_busy}n 0 {t_busy + 0.1}n {{vdd}}"
+    t_stop = t_end + 5
+    if restart:
+        t_rel2 = restart_time(t_rel_ns, counts)
+        t_busy2 = busy_rise(t_rel2)
+        rst += f" {t_end}n 0 {t_end + 0.1}n {{vdd}} {t_rel2}n {{vdd}} {t_rel2 + 0.1}n 0"
+        busy += f" {t_end}n {{vdd}} {t_end + 0.1}n 0 {t_busy2}n 0 {t_busy2 + 0.1}n {{vdd}}"
+        t_stop = t_rel2 + counts * CCLK_NS + 5
     return head(title, header, netlist) + f"""Vg gen 0 {2 * 0.6 - VCM}
 Rg gen in 50
 Vct vcts 0 1.0
@@ -189,9 +223,9 @@ Vw wcs 0 0
 Rw wcs wclk 50
 Vrun runs 0 {{vdd}}
 Rrun runs run 50
-Vrr rrs 0 pwl(0 {{vdd}} {t_rel_ns}n {{vdd}} {t_rel_ns + 0.1}n 0)
+Vrr rrs 0 pwl(0 {{vdd}} {rst})
 Rrr rrs ramp_rst 1k
-Vbusy busys 0 pwl(0 0 {t_busy}n 0 {t_busy + 0.1}n {{vdd}})
+Vbusy busys 0 pwl(0 0 {busy})
 Rbusy busys busy_c 1k
 Vmode m8s 0 {{{'vdd' if mode8 else '0'}}}
 Rmode m8s mode8_q 1k
@@ -202,12 +236,17 @@ XCH in vcm vclr vctrl wclk run ramp_rst busy_c mode8_q trim_q0 trim_q1 trim_q2 t
 .control
 set num_threads=1
 save xch.ramp_a
-tran 16n {t_end + 5}n
+tran 16n {t_stop}n
 {write}meas tran ramp_start_v find v(xch.ramp_a) at={t_rel_ns + CCLK_NS}n
 meas tran ramp_end_v find v(xch.ramp_a) at={t_end}n
 .endc
 .end
 """
+
+
+def restart_time(t_rel_ns, counts):
+    """The second release of a ramp_deck with restart."""
+    return round(t_rel_ns + (counts + RESTART_COUNTS) * CCLK_NS, 4)
 
 
 def sync_run_ic(path, vd):

@@ -26,21 +26,6 @@ TRIP_ABOVE_V = 0.02
 FAST_SLOPES = 16
 
 
-def read_wave(path, columns):
-    """Columns of a wrdata file: time, then the values of each vector."""
-    if not os.path.isfile(path):
-        raise m.MeasureError(f"no waveform file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError:
-        raise m.MeasureError(f"garbled waveform file {path}")
-    if data.shape[1] != 2 * columns:
-        raise m.MeasureError(f"{path}: {data.shape[1]} columns, {2 * columns} expected")
-    if not np.all(np.isfinite(data)):
-        raise m.MeasureError(f"{path}: non-finite values")
-    return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
-
-
 def ramp_at_counts(t, ramp, t_rel_ns):
     """The ramp at counts 1..1024 after the release (count c at t_rel + c counts)."""
     times = (t_rel_ns + cd.CCLK_NS * np.arange(1, COUNTS + 1)) * 1e-9
@@ -67,7 +52,7 @@ def ramp_search(header, netlist, workdir, log):
                             COUNTS, wave=wave)
         f = cd.run_deck(f"ramp10_{code:03d}", deck, ["ramp_start_v", "ramp_end_v"], workdir,
                         log)
-        t, (ramp,) = read_wave(os.path.join(workdir, wave), 1)
+        t, (ramp,) = cd.read_wave(os.path.join(workdir, wave), 1)
         start, end = f["ramp_start_v"], f["ramp_end_v"]
         tried[code] = (start, end, ramp_at_counts(t, ramp, t_rel))
         log.write(f"ramp code {code}: start {start:.5f} V, end {end:.5f} V\n")
@@ -271,7 +256,7 @@ def cells_run(header, netlist, workdir, log, line, level, pad, ramp_start_v, slo
                                             ramp_start_v, slope)
     names = [f"hold{k}" for k in range(16)] + ["vin"]
     f = cd.run_deck(name, deck, names, workdir, log)
-    t, columns = read_wave(os.path.join(workdir, f"{name}_trips.txt"), 33)
+    t, columns = cd.read_wave(os.path.join(workdir, f"{name}_trips.txt"), 33)
     ramp, comps, nodes = columns[0], columns[1:17], columns[17:33]
     trips, at_trip, after = [], [], []
     for k in range(16):
@@ -437,7 +422,7 @@ def reference_codes(header, netlist, workdir, log, clock, pad, code, level, ramp
     names = ["ramp_start_v", "ramp_end_v", "vin_end"] + cd.record_figures()
     f = cd.run_deck(name, deck, names, workdir, log, files)
     cd.check_record(name, f, t_last_fall, t_rel, clock)
-    t, columns = read_wave(os.path.join(workdir, f"{name}_trips.txt"), 17)
+    t, columns = cd.read_wave(os.path.join(workdir, f"{name}_trips.txt"), 17)
     codes = []
     for k in range(16):
         edge = m.first_rise(t, columns[1 + k], cd.vdd() / 2, t_rel * 1e-9)

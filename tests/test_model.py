@@ -161,10 +161,10 @@ def test_bench_figure_missing_or_garbled_fails():
 
 def test_waveform_file_missing_or_short_fails(tmp_path):
     with pytest.raises(m.MeasureError):
-        bench.read_wave(str(tmp_path / "absent.txt"), 1)
+        bench.cd.read_wave(str(tmp_path / "absent.txt"), 1)
     path = tmp_path / "wave.txt"
     path.write_text("0 0.1\n1e-9 0.2\n")
     with pytest.raises(m.MeasureError):
-        bench.read_wave(str(path), 2)
-    t, (ramp,) = bench.read_wave(str(path), 1)
+        bench.cd.read_wave(str(path), 2)
+    t, (ramp,) = bench.cd.read_wave(str(path), 1)
     assert ramp.tolist() == [0.1, 0.2]
