@@ -385,7 +385,16 @@ changed comparator in place of cw_comp:
     1.7 and 1.2 mV (trip_sweep, schematic, working tree of 2026-12-21). R1's tail stays open
     at both cold corners at 1.62 V.
 57. **CI over its time aim** (design review D5: 54 minutes and 244 CPU-minutes on the machine
-    of that run). CI_TIME_PLACEHOLDER
+    of that run). The same commit took 26.7 minutes and 123 CPU-minutes (user and system
+    time) in a clean clone on this project's machine of 2026-12-21, so most of the gap is
+    the machine. Of the rest, the faults ran after every bench, and signoff gave each of the
+    three faults a third of the cores, so the model fault's four corners ran two at a time
+    (7.4 minutes). Fixes: signoff starts the longest benches first, the channel's
+    configuration runs on 1.5 times the machine's cores so that the model fault's corners
+    run at once, and the drawn array's configuration runs beside it on two; the trim and
+    VCTRL searches start at each corner's answer (two runs where three were needed, one
+    for VCTRL at tt), the model bench's ramp search from the same codes, and the capture
+    bench's full run ends at the ramp's release.
 58. **A conversion restarted right after the one before it started high** (design review D3;
     make backtoback on the circuits of aedccae, extracted array: the second ramp started
     6.8 mV high at tt, 14.5 mV at ss_cold and 2.6 mV at ff_hot, and the codes read 11.1,
