@@ -49,19 +49,20 @@ XNC2 o2 ncy f2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 * PMOS mirror load, W/L = 20 (moderate inversion, |Vgs| ~0.8-0.9 V leaves the cascodes room)
 XPL1 o1 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPL2 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ---- stage 2: 32 x the load pfet (80 uA at the same density: no systematic offset). Its gm
-* sets the line's impedance at the ~10 ns kick of many comparators firing together.
-XPO out o2 VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.5 ad=92.8 as=92.8 pd=640.6 ps=640.6
+* ---- stage 2: 16 x the load pfet at 80 uA, twice its current density, into a W=640 sink. The
+* sink's drain and overlap capacitance on the line, with the doubled gm, hold down the ~10 ns
+* kick of many comparators firing together. XPO is not widened with its current: its gate is
+* stage 1's output, where more capacitance slows the line after the release. The imbalance
+* this leaves at o2 is divided by stage 1's gain.
+XPO out o2 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
 XNO out nb VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=2 ad=185.6 as=185.6 pd=1280.6 ps=1280.6
 * ---- Miller compensation: Cc ~0.8 pF MIM (20 x 20 um), Rz ~3.4 kohm poly (w=1 l=70)
 XCC o2 cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRZ cz out sky130_fd_pr__res_generic_po w=1 l=70
-* ---- line decoupling, ~0.8 pF MIM, against the same kick
-XCD out VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ---- Park: while busy is low (the line records, or idle) the ramp line is pulled to VDD, so
 * every comparator's ramp-side device is off and its tail follows its hold (see cw_comp). The
 * W=8 pfet holds the line within ~30 mV of VDD against stage 2's 80 uA sink; once busy rises
-* the sink slews the line (~1.8 pF) down to the reset level in ~0.05 us.
+* the sink slews the line (~1 pF) down to the reset level in ~0.05 us.
 XPK1 pkr busy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNK1 pkr busy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPK2 bzr pkr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -74,7 +74,9 @@ takes MODE8 and TRIM, raises BUSY, presets every code to full scale, waits 128 c
 releases the ramp. The ramp runs for 1024 counts (4.096 us), or 256 in 8-bit mode with a
 four times larger current. A cell already high at the release reads 0, a cell that never
 fires reads full scale, and a cell's first edge sets its code. The synchroniser adds a
-fixed two counts, which the pedestal removes.
+fixed two counts, which the pedestal removes. BUSY falls at the last count, and a new CONV
+may follow at once: the ramp's reset level has settled by the next release, 532 ns later at
+the earliest.
 
 Read. With CCLK running, ADDR<3:0> selects a cell and D<9:0> shows its binary code five
 CCLK cycles (20 ns) later. 8-bit codes are zero-extended.
@@ -96,7 +98,8 @@ Pins
      - return of the termination, 0.325 V (decoupled on the board)
    * - VCLR
      - analog in
-     - clear reference of the cells, 0.325 V; the ramp start is 4/13 of it
+     - clear reference of the cells, 0.325 V; the ramp start is 4/13 of it, from a divider
+       that draws ~26 uA
    * - VCTRL
      - analog in
      - delay-line control, 0.6 to 1.4 V; 500 ps a stage or less at its low end, 1000 ps
@@ -332,20 +335,20 @@ sampling jitter is not simulated. The sampling instants move with the input leve
 These are open, each in ``signoff/pending`` with its figure:
 
 - The comparator's tail current at a 0.55 V input at ss_cold, 83.1 % of its value at 0.10 V
-  against the 90 % that the review asks (trip sweep); the trip error stays under 2 mV.
-- A conversion started right after BUSY falls: the ramp started 6.9 mV (tt) to 16.1 mV
-  (ss_cold) high, because vrst recovers slowly from the ramp capacitor's charge at reset, and
-  a 0.325 V sample read 1.4 to 5.9 counts above the first conversion's code (7.1 counts with
-  a 3 us pause, tt). The run predates the array's own vbp copy, which takes the comparators'
-  switching off the ramp's bias and so bears on the second cause; it has not been repeated.
+  (70.2 % at sf, 1.62 V, -40 C) against the 90 % that the review asks (trip sweep, the tail
+  source's own current); the trip error stays under 2 mV.
+- A conversion started right after BUSY falls: its ramp now starts where the first one did
+  (restart row), but the second record's held samples sit 1.0 to 1.25 mV higher, so a
+  0.325 V sample reads 2.1 to 2.6 counts above the first conversion's code on average at
+  tt, ss_cold and ff_hot (``make backtoback``, 2026-12-21).
 - A held sample moves by about 1 % of an input step that comes after its window closes
-  (1.5 fF of wiring from the input line to each hold node).
-- CI's time: 50.3 minutes on 8 cores and 238 CPU-minutes (clean clone of 105db03) against
-  an aim of 30 minutes and 150 CPU-minutes.
+  (1.5 fF of wiring from the input line to each hold node; ``make feedthrough``).
+- No bench drives the channel with a sine yet, so the dynamic error of the stored sample at a
+  few hundred MHz has no figure of the project's own.
 
-The runs outside CI (back-to-back conversions, the stop's phase and CONV's delay, the ramp
-line's kick, the input feedthrough) were made before the last three circuit changes (the
-comparator's tail source steered off the tail while recording, the array's own copy of vbp,
-and the faster ramp buffer); the delay line and the logic, which set the stop's timing, did
-not change. The corner crossings (``doc/crossings.rst``) name the commits they ran on.
-
+The sequencing runs outside CI were made on 2026-12-21: ``make backtoback`` on the present
+circuits, ``make feedthrough`` and ``make rampkick`` on the circuits before the ramp buffer's
+and the vbp copy's last change (the feedthrough is the wiring's coupling, which neither
+change touches, and the crowd bench in CI now holds the kick of many cells), ``make stopphase`` before the comparator's tail change,
+on the same delay line and logic. The corner crossings (``doc/crossings.rst``) name the
+commits they ran on.

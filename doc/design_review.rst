@@ -387,8 +387,8 @@ clean-clone CI run. The reviewer drove the channel with inputs that the benches 
      - A crowd of cells firing together moves the ramp line by about 1 LSB at ss_cold, and it
        settles over about 100 ns.
      - medium
-     - The ramp buffer's second stage at twice the current and a 0.8 pF MIM on its output
-       (design failures 60), at the cost of a knee in the ramp below 0.12 V.
+     - The ramp buffer's second stage at twice the current into a sink twice as wide (design
+       failures 60), at the cost of a knee in the ramp below 0.12 V.
      - crowd bench (CI, every corner): fifteen cells firing together move the line by at most
        0.5 LSB against a run in which none fires. ``make rampkick`` (outside CI) for one cell.
    * - D5
