@@ -141,29 +141,31 @@ Pins
 Results
 -------
 
-The table is written by ``scripts/results_table.py`` from the values of CI's clean-clone run
-of 105db03 (``build/signoff/cuewave/spec/values.csv``), at the four corners tt, ss_cold
-(ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C, passives high) and ff_hot (ff,
-1.98 V, 85 C, passives low), and the offset bench's ten fixed-seed mismatch samples at tt.
-"extracted" marks a row whose bench holds the drawn array (with the other blocks schematic),
-"model" a figure of the Python model fed by that corner's block runs, and "logic" the logic's
-bench and flow. Every row is met. The two stretch rows, which gate
-nothing, are missed: bandwidth 927 MHz against 1 GHz (ss_hot), and ramp INL 1.24 against
-1 LSB at ss_hot (met at the other three corners).
+The table is written by ``scripts/results_table.py`` from the values of a clean-clone
+``.ci/run`` of 1d572a8 on 2026-12-21 (``build/signoff/cuewave/spec/values.csv``), at the four
+corners tt, ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C, passives
+high) and ff_hot (ff, 1.98 V, 85 C, passives low), and the offset bench's ten fixed-seed
+mismatch samples at tt. "extracted" marks a row whose bench holds the drawn array (with the
+other blocks schematic), "model" a figure of the Python model fed by that corner's block runs,
+and "logic" the logic's bench and flow. Every row is met. The two stretch rows, which gate
+nothing, are missed: bandwidth 927 MHz against 1 GHz (ss_hot), and ramp INL 1.05 to 1.85
+against 1 LSB.
 
 The main figures, worst corner first where it matters:
 
 - sampling: 500 ps a stage (2 GS/s) at every corner, with VCTRL set for it; the control
   window gives 199-356 ps a stage at its fast end and 1271-2625 ps at its slow end (vcdl bench);
 - bandwidth from the 50 ohm source to the held sample: 927 MHz at ss_hot, 1.53 GHz at tt;
-- noise of a held sample: 420 uV rms at ff_hot, 312 uV rms at tt (an estimate);
-- cell-to-cell offset before pedestal subtraction: 3.09 to 5.20 mV sigma over the ten samples;
-- ramp INL: 0.81 to 1.24 LSB at 10 bits (model), the model's gain within 0.45 % of the
-  transistors';
-- a 0.3 V step captured at 8 bits: 1.10 % low at tt, 1.31 % at worst;
-- ghost (what a cell holds after a full-scale and after a zero frame): 0.68 LSB at worst
+- noise of a held sample: 411 uV rms at ff_hot, 287 uV rms at tt (an estimate);
+- cell-to-cell offset before pedestal subtraction: 2.86 to 4.59 mV sigma over the ten samples;
+- ramp INL: 1.05 to 1.85 LSB at 10 bits (model), most of it a knee below 0.12 V, under the
+  input span; the model's gain within 0.38 % of the transistors';
+- a 0.3 V step captured at 8 bits: 1.07 % low at tt, 1.25 % at worst;
+- ghost (what a cell holds after a full-scale and after a zero frame): 0.61 LSB at worst
   (ss_cold), 10-bit;
-- power while converting: 0.855 mW at tt, without the termination and the logic.
+- a conversion at the shortest restart after another: its ramp within 0.35 LSB of the first's
+  (ss_hot); fifteen cells firing together move the ramp line by 0.44 LSB at worst (ss_cold);
+- power while converting: 0.95 mW at tt, without the termination and the logic.
 
 
 .. include:: results.rst
@@ -178,7 +180,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    A 0.3 V step with a 100 ps edge through 50 ohm, captured by the 16 cells at 2 GS/s and
    converted at 8 bits, codes less the pedestal run's (capture bench, tt, extracted array,
-   CI's clean-clone run of 105db03).
+   the clean-clone run of 1d572a8).
 
 .. figure:: plots/pulse_tt.png
 
@@ -188,8 +190,8 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 .. figure:: plots/bandwidth.png
 
    Track-mode response from the 50 ohm source to the hold nodes of cells 0 and 15 at the
-   three input levels (bandwidth bench, tt and ss_hot, extracted array, CI's clean-clone run
-   of 105db03).
+   three input levels (bandwidth bench, tt and ss_hot, extracted array, the clean-clone run
+   of 1d572a8).
 
 .. figure:: plots/vctrl.png
 
@@ -199,7 +201,8 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 .. figure:: plots/model_ramp_inl_tt.png
 
    The ramp's deviation from its best-fit line at 10 bits (model bench, tt, model fed by the
-   whole-channel ramp run, CI's clean-clone run of 105db03).
+   whole-channel ramp run, CI's clean-clone run of 105db03, before the ramp buffer's change
+   of 1d572a8, which put a knee below 0.12 V: 1.12 LSB at tt now against 0.86 then).
 
 .. figure:: plots/model_linearity_tt.png
 
@@ -210,7 +213,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    Input-referred noise of a held sample by term (noise bench, tt, ss_hot and ff_hot, an
    estimate from .noise plus kT/C, extracted array with schematic buffer and comparator,
-   CI's clean-clone run of 105db03).
+   the clean-clone run of 1d572a8).
 
 .. figure:: plots/cw_array_layout.png
 
@@ -225,8 +228,8 @@ cw_ctrl goes through the kit's stock OpenROAD flow (sky130hd, CCLK at 4 ns) by
 cells, the rest taps, clock and timing buffers) on 16323 um2 of cells in a 40327 um2 die, and
 the flow's power report gives 9.1 mW at 250 MHz with its default switching activity. Worst
 setup slack is +0.213 ns and hold slack +0.116 ns over the slow and fast corners with a 5 %
-derate, with no routing, design-rule or antenna violation (CI's clean-clone run of
-105db03).
+derate, with no routing, design-rule or antenna violation (the clean-clone run of
+1d572a8).
 
 The model
 ---------
@@ -235,8 +238,9 @@ The Python model (``model/cuewave.py``, described in ``doc/model.rst``) holds pe
 pedestal, each sample instant's time-step error, the kT/C noise of the real hold node, the
 ramp's nonlinearity, the comparator's trip shift and the conversion noise, each taken from a
 block run at the corner. Against whole-channel conversions at 0.175 and 0.475 V, which never
-feed it, its input-to-code gain agrees within 0.45 % at every corner (model bench, CI's
-clean-clone run of 105db03). Through the model at tt (``make linearity``, ``make sine``,
+feed it, its input-to-code gain agrees within 0.38 % at every corner (model bench, the
+clean-clone run of 1d572a8). Through the model at tt, on the model fed by CI's run of 105db03,
+before the ramp buffer's change (``make linearity``, ``make sine``,
 ``make calibration``): DNL 0.037 LSB and INL 0.094 LSB at worst over the 16 cells within
 the input span, 7.3 ENOB for a 0.19 V sine at 1 and 31 MHz (8.2 to 8.4 after a per-cell
 offset and gain calibration, which leaves 0.28 mV of static error and 323 uV rms of random
@@ -313,7 +317,7 @@ kind on SKY130, and departs from it as follows.
      - SKY130's core devices.
    * - Power
      - 40 mW a channel
-     - 0.855 mW while converting at tt (no termination, no logic)
+     - 0.95 mW while converting at tt (no termination, no logic)
      - 16 cells and a slow count clock.
 
 
@@ -339,16 +343,16 @@ These are open, each in ``signoff/pending`` with its figure:
   source's own current); the trip error stays under 2 mV.
 - A conversion started right after BUSY falls: its ramp now starts where the first one did
   (restart row), but the second record's held samples sit 1.0 to 1.25 mV higher, so a
-  0.325 V sample reads 2.1 to 2.6 counts above the first conversion's code on average at
-  tt, ss_cold and ff_hot (``make backtoback``, 2026-12-21).
+  0.325 V sample reads 2.0 to 2.4 counts above the first conversion's code on average at
+  tt, ss_cold and ff_hot (``make backtoback`` on 1d572a8).
 - A held sample moves by about 1 % of an input step that comes after its window closes
   (1.5 fF of wiring from the input line to each hold node; ``make feedthrough``).
 - No bench drives the channel with a sine yet, so the dynamic error of the stored sample at a
   few hundred MHz has no figure of the project's own.
 
-The sequencing runs outside CI were made on 2026-12-21: ``make backtoback`` on the present
-circuits, ``make feedthrough`` and ``make rampkick`` on the circuits before the ramp buffer's
-and the vbp copy's last change (the feedthrough is the wiring's coupling, which neither
-change touches, and the crowd bench in CI now holds the kick of many cells), ``make stopphase`` before the comparator's tail change,
-on the same delay line and logic. The corner crossings (``doc/crossings.rst``) name the
-commits they ran on.
+The sequencing runs outside CI were made on 2026-12-21: ``make backtoback`` on 1d572a8, and
+``make feedthrough`` and ``make rampkick`` on the circuits of aedccae, before the changes to
+vrst's divider, the vbp copy and the ramp buffer (the feedthrough is the wiring's coupling,
+which none of them touches, and the crowd bench in CI now holds the kick of many cells).
+``make stopphase`` ran before the comparator's tail change, on the same delay line and
+logic. The corner crossings (``doc/crossings.rst``) name the commits they ran on.

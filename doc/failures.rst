@@ -414,20 +414,21 @@ changed comparator in place of cw_comp:
     Attempt 1: cw_bcopy at four times its current, as four copies of the reference branch
     (a single W=16 diode fell in another model bin and put vbpa 39 mV below vbp, which
     raised every comparator's current). The shift falls from 1.53 to 1.22 mV and the codes
-    read 2.6 counts above the first conversion's on average (backtoback, tt). The rest is not
-    yet explained; it is listed in signoff/pending.
+    read 2.6 counts above the first conversion's on average (backtoback, tt, with the first
+    try of 60's buffer; 2.4 counts on 1d572a8). The rest is not yet explained; it is listed
+    in signoff/pending.
 60. **Fifteen comparators firing together moved the ramp line by 0.67 LSB at ss_cold** (crowd
     bench, extracted array, with the changes of 58 and 59: 0.46 LSB at tt, 0.56 at ss_hot,
-    0.22 at ff_hot). The line dips for ~10 ns from ~6 ns after the comparators' outputs
-    cross VDD/2, against the buffer's output impedance at that speed. Attempt 1: XPO and XNO
-    at twice the width and current and a 0.8 pF MIM on the buffer's output gave 0.27-0.39
-    LSB, but XPO's doubled gate on stage 1's output slowed the line after the release: ramp
-    INL 6.2 LSB and restart 1.5 LSB at ss_cold (CI's clean-clone run of dd6a25e). Attempt 2:
-    the MIM alone on the old second stage left 59.3 deg of phase margin at ff_hot (55.3 deg
-    with 1.6 pF), under the 60 deg row. Attempt 3, kept: stage 2 at 80 uA through a W=640
-    sink with XPO as it was, and the park switch at W=8: 0.29 LSB at tt, 0.44 at ss_cold,
-    0.35 at ss_hot and 0.14 at ff_hot, phase margin 70.8 to 75.1 deg, ramp INL 1.05 to
-    1.85 LSB (1.25 at worst before), restart 0.35 LSB at worst (signoff sim, working tree of
-    2026-12-21). A W=320 L=1 sink of the same current, with half the capacitance on the line,
-    left the INL at 0.72 LSB but the crowd at 0.62 LSB at ss_cold: the sink's capacitance on
-    the line does most of the work, and the knee after the release is its cost.
+    0.22 at ff_hot). The line dips for ~10 ns from ~6 ns after the comparators' outputs cross
+    VDD/2, against the buffer's output impedance at that speed. Attempt 1: XPO and XNO at
+    twice the width and current and a 0.8 pF MIM on the buffer's output gave 0.27-0.39 LSB,
+    but XPO's doubled gate on stage 1's output slowed the line after the release: ramp INL 6.2
+    LSB and restart 1.5 LSB at ss_cold (a clean-clone .ci/run of dd6a25e on 2026-12-21).
+    Attempt 2: the MIM alone on the old second stage left 59.3 deg of phase margin at ff_hot
+    (55.3 deg with 1.6 pF), under the 60 deg row. Attempt 3, kept: stage 2 at 80 uA through a
+    W=640 sink with XPO as it was, and the park switch at W=8: 0.29 LSB at tt, 0.44 at
+    ss_cold, 0.35 at ss_hot and 0.14 at ff_hot, phase margin 70.8 to 75.1 deg, ramp INL 1.05
+    to 1.85 LSB (1.25 at worst before), restart 0.35 LSB at worst (signoff sim, working tree
+    of 2026-12-21). A W=320 L=1 sink of the same current, with half the capacitance on the
+    line, left the INL at 0.72 LSB but the crowd at 0.62 LSB at ss_cold: the sink's
+    capacitance on the line does most of the work, and the knee after the release is its cost.

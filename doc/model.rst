@@ -77,10 +77,10 @@ over the measured IN levels. It writes every parameter, the ramp and both sets o
 Results
 -------
 
-Every figure in this section is from the model bench in CI's clean-clone run of commit
-105db03, with the model fed by block runs on the schematic ramp, buffer, bias, line and
-termination and the extracted array, and the reference gain from whole-channel conversions on
-the same netlists.
+Every figure in this section is from the model bench in the clean-clone run of commit
+1d572a8 (2026-12-21), with the model fed by block runs on the schematic ramp, buffer, bias,
+line and termination and the extracted array, and the reference gain from whole-channel
+conversions on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -92,34 +92,34 @@ the same netlists.
      - ff_hot
      - Limit
    * - ramp INL (LSB)
-     - 0.86
-     - 0.81
-     - 1.24
-     - 0.86
+     - 1.12
+     - 1.13
+     - 1.85
+     - 1.05
      - at most 3
    * - gain error, model against transistors (%)
-     - 0.45
-     - 0.12
-     - 0.10
-     - 0.32
+     - 0.38
+     - 0.05
+     - 0.07
+     - 0.22
      - at most 1
    * - input-to-code gain, model (counts/V)
-     - 2275.0
-     - 2310.2
-     - 2275.8
-     - 2313.8
+     - 2276.2
+     - 2309.6
+     - 2276.5
+     - 2317.3
      -
    * - input-to-code gain, reference (counts/V)
-     - 2285.2
-     - 2307.5
+     - 2285.0
+     - 2308.3
      - 2278.1
-     - 2321.3
+     - 2322.5
      -
    * - model codes less reference codes, mean at 0.175 and 0.475 V
-     - +6.2, +3.1
-     - +2.6, +3.4
-     - +3.4, +2.8
-     - +8.1, +5.8
+     - +5.1, +2.5
+     - +3.0, +3.4
+     - +3.1, +2.6
+     - +7.3, +5.8
      -
    * - trim code
      - 73
@@ -128,16 +128,16 @@ the same netlists.
      - 21
      -
    * - input-referred noise, kT/C and conversion (uV rms)
-     - 309
-     - 258
-     - 320
-     - 442
+     - 304
+     - 256
+     - 313
+     - 433
      -
-   * - minutes of the bench's run (one thread)
-     - 5.3
-     - 4.9
-     - 4.4
-     - 4.7
+   * - minutes of the bench's run (one thread, 12 jobs on 8 cores)
+     - 4.2
+     - 4.3
+     - 3.2
+     - 4.1
      -
 
 The first cut of the model found two faults in the circuits (Design failures, 52 and 53). The
@@ -145,10 +145,12 @@ ramp's slope fell by 4 % over a conversion because the comparators' mode change 
 which biases the ramp legs, and vbp took a microsecond to recover; the comparators now have
 their own vbp copy. Then the ramp line lagged the ramp for about 20 ns after the release, a
 knee of 5.5 LSB at ss_cold, because the buffer's unity-gain frequency was 3.5 MHz there; the
-buffer now runs at twice the current with a smaller Cc. The INL plot below shows what is left:
-the first few counts after the release, within 1 LSB of the line.
+buffer now runs at twice the current with a smaller Cc. Its second stage later took twice its
+current through a sink twice as wide, against the kick of many comparators firing together
+(Design failures, 60); the sink's capacitance on the line brought back a knee below 0.12 V,
+1.85 LSB at ss_hot. The INL plot below is from the run of 105db03, before that change.
 
-The model reads 3 to 8 counts high against the reference at every corner. Part of it is in
+The model reads 2.5 to 7.3 counts high against the reference at every corner. Part of it is in
 the held samples, which the cells run writes with bench windows in one frame, and the gain
 does not see such an offset.
 
