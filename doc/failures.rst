@@ -415,8 +415,14 @@ changed comparator in place of cw_comp:
     (a single W=16 diode fell in another model bin and put vbpa 39 mV below vbp, which
     raised every comparator's current). The shift falls from 1.53 to 1.22 mV and the codes
     read 2.6 counts above the first conversion's on average (backtoback, tt, with the first
-    try of 60's buffer; 2.4 counts on 1d572a8). The rest is not yet explained; it is listed
-    in signoff/pending.
+    try of 60's buffer; 2.4 counts on 1d572a8). A look at the waveforms (cell 5, tt) then
+    showed that the two records close on the same sample: the second one drifts up by
+    0.55 mV after its close, while vbpa, still 12 mV high 50 ns after BUSY fell, settles,
+    and its exit step is 0.3 mV smaller, with vbpa 2.6 mV high when busy rises. Attempt 2:
+    16 times the current (80 uA): 0.65 mV and 1.06 counts (2 at most). A 10 pF MIM on vbpa
+    gave 0.99 mV at 4 times the current and 0.73 mV at 16 times (backtoback, tt, working
+    tree of 2026-12-21), so the cap was left out. What still reaches vbpa is the cells' own
+    settling after the mode change.
 60. **Fifteen comparators firing together moved the ramp line by 0.67 LSB at ss_cold** (crowd
     bench, extracted array, with the changes of 58 and 59: 0.46 LSB at tt, 0.56 at ss_hot,
     0.22 at ff_hot). The line dips for ~10 ns from ~6 ns after the comparators' outputs cross
