@@ -142,7 +142,7 @@ Results
 -------
 
 The table is written by ``scripts/results_table.py`` from the values of a clean-clone
-``.ci/run`` of 1d572a8 on 2026-12-21 (``build/signoff/cuewave/spec/values.csv``), at the four
+``.ci/run`` of 3c72db2 on 2026-12-21 (``build/signoff/cuewave/spec/values.csv``), at the four
 corners tt, ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C, passives
 high) and ff_hot (ff, 1.98 V, 85 C, passives low), and the offset bench's ten fixed-seed
 mismatch samples at tt. "extracted" marks a row whose bench holds the drawn array (with the
@@ -157,15 +157,15 @@ The main figures, worst corner first where it matters:
   window gives 199-356 ps a stage at its fast end and 1271-2625 ps at its slow end (vcdl bench);
 - bandwidth from the 50 ohm source to the held sample: 927 MHz at ss_hot, 1.53 GHz at tt;
 - noise of a held sample: 411 uV rms at ff_hot, 287 uV rms at tt (an estimate);
-- cell-to-cell offset before pedestal subtraction: 2.86 to 4.59 mV sigma over the ten samples;
+- cell-to-cell offset before pedestal subtraction: 2.88 to 4.62 mV sigma over the ten samples;
 - ramp INL: 1.05 to 1.85 LSB at 10 bits (model), most of it a knee below 0.12 V, under the
-  input span; the model's gain within 0.38 % of the transistors';
+  input span; the model's gain within 0.39 % of the transistors';
 - a 0.3 V step captured at 8 bits: 1.07 % low at tt, 1.25 % at worst;
-- ghost (what a cell holds after a full-scale and after a zero frame): 0.61 LSB at worst
+- ghost (what a cell holds after a full-scale and after a zero frame): 0.71 LSB at worst
   (ss_cold), 10-bit;
 - a conversion at the shortest restart after another: its ramp within 0.35 LSB of the first's
-  (ss_hot); fifteen cells firing together move the ramp line by 0.44 LSB at worst (ss_cold);
-- power while converting: 0.95 mW at tt, without the termination and the logic.
+  (ss_hot); fifteen cells firing together move the ramp line by 0.41 LSB at worst (ss_cold);
+- power while converting: 1.06 mW at tt, without the termination and the logic.
 
 
 .. include:: results.rst
@@ -180,7 +180,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    A 0.3 V step with a 100 ps edge through 50 ohm, captured by the 16 cells at 2 GS/s and
    converted at 8 bits, codes less the pedestal run's (capture bench, tt, extracted array,
-   the clean-clone run of 1d572a8).
+   the clean-clone run of 3c72db2).
 
 .. figure:: plots/pulse_tt.png
 
@@ -191,7 +191,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    Track-mode response from the 50 ohm source to the hold nodes of cells 0 and 15 at the
    three input levels (bandwidth bench, tt and ss_hot, extracted array, the clean-clone run
-   of 1d572a8).
+   of 3c72db2).
 
 .. figure:: plots/vctrl.png
 
@@ -213,7 +213,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    Input-referred noise of a held sample by term (noise bench, tt, ss_hot and ff_hot, an
    estimate from .noise plus kT/C, extracted array with schematic buffer and comparator,
-   the clean-clone run of 1d572a8).
+   the clean-clone run of 3c72db2).
 
 .. figure:: plots/cw_array_layout.png
 
@@ -229,7 +229,7 @@ cells, the rest taps, clock and timing buffers) on 16323 um2 of cells in a 40327
 the flow's power report gives 9.1 mW at 250 MHz with its default switching activity. Worst
 setup slack is +0.213 ns and hold slack +0.116 ns over the slow and fast corners with a 5 %
 derate, with no routing, design-rule or antenna violation (the clean-clone run of
-1d572a8).
+3c72db2).
 
 The model
 ---------
@@ -238,8 +238,8 @@ The Python model (``model/cuewave.py``, described in ``doc/model.rst``) holds pe
 pedestal, each sample instant's time-step error, the kT/C noise of the real hold node, the
 ramp's nonlinearity, the comparator's trip shift and the conversion noise, each taken from a
 block run at the corner. Against whole-channel conversions at 0.175 and 0.475 V, which never
-feed it, its input-to-code gain agrees within 0.38 % at every corner (model bench, the
-clean-clone run of 1d572a8). Through the model at tt, on the model fed by CI's run of 105db03,
+feed it, its input-to-code gain agrees within 0.39 % at every corner (model bench, the
+clean-clone run of 3c72db2). Through the model at tt, on the model fed by CI's run of 105db03,
 before the ramp buffer's change (``make linearity``, ``make sine``,
 ``make calibration``): DNL 0.037 LSB and INL 0.094 LSB at worst over the 16 cells within
 the input span, 7.3 ENOB for a 0.19 V sine at 1 and 31 MHz (8.2 to 8.4 after a per-cell
@@ -317,7 +317,7 @@ kind on SKY130, and departs from it as follows.
      - SKY130's core devices.
    * - Power
      - 40 mW a channel
-     - 0.95 mW while converting at tt (no termination, no logic)
+     - 1.06 mW while converting at tt (no termination, no logic)
      - 16 cells and a slow count clock.
 
 
@@ -342,15 +342,15 @@ These are open, each in ``signoff/pending`` with its figure:
   (70.2 % at sf, 1.62 V, -40 C) against the 90 % that the review asks (trip sweep, the tail
   source's own current); the trip error stays under 2 mV.
 - A conversion started right after BUSY falls: its ramp now starts where the first one did
-  (restart row), but the second record's held samples sit 1.0 to 1.25 mV higher, so a
-  0.325 V sample reads 2.0 to 2.4 counts above the first conversion's code on average at
-  tt, ss_cold and ff_hot (``make backtoback`` on 1d572a8).
+  (restart row), but the second record's held samples sit 0.4 to 0.8 mV higher, so a
+  0.325 V sample reads 0.3 to 1.4 counts above the first conversion's code on average at
+  ff_hot, tt and ss_cold (``make backtoback`` on 3c72db2).
 - A held sample moves by about 1 % of an input step that comes after its window closes
   (1.5 fF of wiring from the input line to each hold node; ``make feedthrough``).
 - No bench drives the channel with a sine yet, so the dynamic error of the stored sample at a
   few hundred MHz has no figure of the project's own.
 
-The sequencing runs outside CI were made on 2026-12-21: ``make backtoback`` on 1d572a8, and
+The sequencing runs outside CI were made on 2026-12-21: ``make backtoback`` on 3c72db2, and
 ``make feedthrough`` and ``make rampkick`` on the circuits of aedccae, before the changes to
 vrst's divider, the vbp copy and the ramp buffer (the feedthrough is the wiring's coupling,
 which none of them touches, and the crowd bench in CI now holds the kick of many cells).

@@ -379,8 +379,8 @@ clean-clone CI run. The reviewer drove the channel with inputs that the benches 
      - high
      - vrst's divider at a fifth of its resistance, so vrst settles well inside the shortest
        restart (design failures 58). The held samples' shift is partly mended by a faster
-       copy of vbp for the array (59); 1.0-1.25 mV and 2.0-2.4 counts remain (make backtoback
-       on 1d572a8), listed in signoff/pending.
+       copy of vbp for the array (59); 0.4-0.8 mV and 0.3-1.4 counts remain (make backtoback
+       on 3c72db2), listed in signoff/pending.
      - restart bench (CI, every corner): the second ramp within 0.5 LSB of the first.
        ``make backtoback`` (outside CI, tt, ss_cold, ff_hot).
    * - D4
@@ -400,7 +400,7 @@ clean-clone CI run. The reviewer drove the channel with inputs that the benches 
        cores and runs the drawn array's configuration beside the channel's (design failures
        57). The same commit took 26.7 minutes and 123 CPU-minutes on this project's present
        machine, which is about twice as fast per run; with the changes and the two new rows,
-       15.4 minutes and 100.6 CPU-minutes (clean-clone run of 1d572a8).
+       16.2 minutes and 103.9 CPU-minutes (clean-clone run of 3c72db2).
      - A clean-clone ``.ci/run`` (README's table of bench minutes).
    * - D6
      - The pending list held items that are no row's unmet figure, among them a trip sweep

@@ -419,7 +419,8 @@ changed comparator in place of cw_comp:
     showed that the two records close on the same sample: the second one drifts up by
     0.55 mV after its close, while vbpa, still 12 mV high 50 ns after BUSY fell, settles,
     and its exit step is 0.3 mV smaller, with vbpa 2.6 mV high when busy rises. Attempt 2:
-    16 times the current (80 uA): 0.65 mV and 1.06 counts (2 at most). A 10 pF MIM on vbpa
+    16 times the current (80 uA): 0.65 mV and 1.06 counts (2 at most; 1.44 counts at
+    ss_cold and 0.31 at ff_hot on 3c72db2). A 10 pF MIM on vbpa
     gave 0.99 mV at 4 times the current and 0.73 mV at 16 times (backtoback, tt, working
     tree of 2026-12-21), so the cap was left out. What still reaches vbpa is the cells' own
     settling after the mode change.

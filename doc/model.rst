@@ -78,7 +78,7 @@ Results
 -------
 
 Every figure in this section is from the model bench in the clean-clone run of commit
-1d572a8 (2026-12-21), with the model fed by block runs on the schematic ramp, buffer, bias,
+3c72db2 (2026-12-21), with the model fed by block runs on the schematic ramp, buffer, bias,
 line and termination and the extracted array, and the reference gain from whole-channel
 conversions on the same netlists.
 
@@ -98,28 +98,28 @@ conversions on the same netlists.
      - 1.05
      - at most 3
    * - gain error, model against transistors (%)
-     - 0.38
-     - 0.05
-     - 0.07
-     - 0.22
+     - 0.39
+     - 0.11
+     - 0.06
+     - 0.23
      - at most 1
    * - input-to-code gain, model (counts/V)
      - 2276.2
-     - 2309.6
-     - 2276.5
-     - 2317.3
+     - 2309.4
+     - 2276.7
+     - 2317.1
      -
    * - input-to-code gain, reference (counts/V)
-     - 2285.0
-     - 2308.3
+     - 2285.2
+     - 2306.9
      - 2278.1
      - 2322.5
      -
    * - model codes less reference codes, mean at 0.175 and 0.475 V
-     - +5.1, +2.5
-     - +3.0, +3.4
-     - +3.1, +2.6
-     - +7.3, +5.8
+     - +5.3, +2.6
+     - +2.9, +3.6
+     - +3.2, +2.8
+     - +7.3, +5.7
      -
    * - trim code
      - 73
@@ -134,10 +134,10 @@ conversions on the same netlists.
      - 433
      -
    * - minutes of the bench's run (one thread, 12 jobs on 8 cores)
-     - 4.2
-     - 4.3
-     - 3.2
-     - 4.1
+     - 4.7
+     - 4.7
+     - 3.4
+     - 3.5
      -
 
 The first cut of the model found two faults in the circuits (Design failures, 52 and 53). The
@@ -150,7 +150,7 @@ current through a sink twice as wide, against the kick of many comparators firin
 (Design failures, 60); the sink's capacitance on the line brought back a knee below 0.12 V,
 1.85 LSB at ss_hot. The INL plot below is from the run of 105db03, before that change.
 
-The model reads 2.5 to 7.3 counts high against the reference at every corner. Part of it is in
+The model reads 2.6 to 7.3 counts high against the reference at every corner. Part of it is in
 the held samples, which the cells run writes with bench windows in one frame, and the gain
 does not see such an offset.
 
