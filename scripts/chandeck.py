@@ -151,6 +151,15 @@ def read_wave(path, columns):
     return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
 
 
+def ramp_at_counts(t, ramp, t_rel_ns, counts):
+    """The ramp at counts 1..counts after the release (count c at t_rel + c counts), from a
+    record's times (s) and values."""
+    times = (t_rel_ns + CCLK_NS * np.arange(1, counts + 1)) * 1e-9
+    if times[-1] > t[-1] or times[0] < t[0]:
+        raise MeasureError("the ramp record does not cover the conversion")
+    return np.interp(times, t, ramp)
+
+
 def bus(prefix, n=16):
     return " ".join(f"{prefix}{k}" for k in range(n))
 

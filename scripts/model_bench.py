@@ -26,14 +26,6 @@ TRIP_ABOVE_V = 0.02
 FAST_SLOPES = 16
 
 
-def ramp_at_counts(t, ramp, t_rel_ns):
-    """The ramp at counts 1..1024 after the release (count c at t_rel + c counts)."""
-    times = (t_rel_ns + cd.CCLK_NS * np.arange(1, COUNTS + 1)) * 1e-9
-    if times[-1] > t[-1] or times[0] < t[0]:
-        raise m.MeasureError("the ramp record does not cover the conversion")
-    return np.interp(times, t, ramp)
-
-
 # ---- ramp: a short trim search on the whole channel's ramp, with the wake-up ----
 TRIM_AIM_V = 0.5465
 
@@ -54,7 +46,7 @@ def ramp_search(header, netlist, workdir, log):
                         log)
         t, (ramp,) = cd.read_wave(os.path.join(workdir, wave), 1)
         start, end = f["ramp_start_v"], f["ramp_end_v"]
-        tried[code] = (start, end, ramp_at_counts(t, ramp, t_rel))
+        tried[code] = (start, end, cd.ramp_at_counts(t, ramp, t_rel, COUNTS))
         log.write(f"ramp code {code}: start {start:.5f} V, end {end:.5f} V\n")
         if m.RAMP_END_MIN_V <= end <= m.RAMP_END_MAX_V:
             if start > m.RAMP_START_MAX_V:

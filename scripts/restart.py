@@ -18,13 +18,6 @@ COUNTS = 1024
 LSB10 = m.SPAN_V / COUNTS
 
 
-def ramp_at_counts(t, ramp, t_rel_ns):
-    times = (t_rel_ns + cd.CCLK_NS * np.arange(1, COUNTS + 1)) * 1e-9
-    if times[0] < t[0] or times[-1] > t[-1]:
-        raise m.MeasureError("the ramp record does not cover the conversion")
-    return np.interp(times, t, ramp)
-
-
 def restart_difference(first, second, low=0.10, high=m.RAMP_END_MAX_V):
     """Largest |second - first| (V) over the counts where the first ramp lies in low-high."""
     first, second = np.asarray(first, float), np.asarray(second, float)
@@ -40,20 +33,21 @@ def restart_difference(first, second, low=0.10, high=m.RAMP_END_MAX_V):
 def main():
     header, netlist, workdir = cd.env_paths()
     log = open(os.path.join(workdir, "restart.log"), "w", buffering=1)
-    code, start, end = cd.trim_search(header, netlist, workdir, log, mode8=False)
+    code, _, _ = cd.trim_search(header, netlist, workdir, log, mode8=False)
     t_rel = 50.0 + (cd.WAKE + 2) * cd.CCLK_NS
     t_rel2 = cd.restart_time(t_rel, COUNTS)
     wave = "restart_ramp.txt"
     deck = cd.ramp_deck(f"restart, code {code}", header, netlist, code, False, t_rel, COUNTS,
                         wave=wave, restart=True)
-    f = cd.run_deck("restart", deck, ["ramp_start_v", "ramp_end_v"], workdir, log)
+    cd.run_deck("restart", deck, [], workdir, log)
     t, (ramp,) = cd.read_wave(os.path.join(workdir, wave), 1)
-    first = ramp_at_counts(t, ramp, t_rel)
-    second = ramp_at_counts(t, ramp, t_rel2)
+    first = cd.ramp_at_counts(t, ramp, t_rel, COUNTS)
+    second = cd.ramp_at_counts(t, ramp, t_rel2, COUNTS)
     diff = restart_difference(first, second)
+    gap = t_rel2 - t_rel - COUNTS * cd.CCLK_NS
     log.write(f"code {code}: first ramp {first[0]:.5f} to {first[-1]:.5f} V, second "
-              f"{second[0]:.5f} to {second[-1]:.5f} V, released {t_rel2 - t_rel - COUNTS * cd.CCLK_NS:.0f} ns "
-              f"after the first one's last count\n")
+              f"{second[0]:.5f} to {second[-1]:.5f} V, released {gap:.0f} ns after the first "
+              f"one's last count\n")
     print(f"trim10_code = {code}")
     print(f"first_start_mv = {first[0] * 1e3:.3f}")
     print(f"second_start_mv = {second[0] * 1e3:.3f}")
