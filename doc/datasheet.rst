@@ -142,7 +142,7 @@ Results
 -------
 
 The table is written by ``scripts/results_table.py`` from the values of a clean-clone
-``.ci/run`` of 3c72db2 on 2026-12-21 (``build/signoff/cuewave/spec/values.csv``), at the four
+``.ci/run`` of bef4c46 on 2026-12-21 (``build/signoff/cuewave/spec/values.csv``), at the four
 corners tt, ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C, passives
 high) and ff_hot (ff, 1.98 V, 85 C, passives low), and the offset bench's ten fixed-seed
 mismatch samples at tt. "extracted" marks a row whose bench holds the drawn array (with the
@@ -180,7 +180,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    A 0.3 V step with a 100 ps edge through 50 ohm, captured by the 16 cells at 2 GS/s and
    converted at 8 bits, codes less the pedestal run's (capture bench, tt, extracted array,
-   the clean-clone run of 3c72db2).
+   the clean-clone run of bef4c46).
 
 .. figure:: plots/pulse_tt.png
 
@@ -191,7 +191,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    Track-mode response from the 50 ohm source to the hold nodes of cells 0 and 15 at the
    three input levels (bandwidth bench, tt and ss_hot, extracted array, the clean-clone run
-   of 3c72db2).
+   of bef4c46).
 
 .. figure:: plots/vctrl.png
 
@@ -213,7 +213,7 @@ after ``make check``, ``make curves``, ``make vctrl_sweep`` and ``make model_plo
 
    Input-referred noise of a held sample by term (noise bench, tt, ss_hot and ff_hot, an
    estimate from .noise plus kT/C, extracted array with schematic buffer and comparator,
-   the clean-clone run of 3c72db2).
+   the clean-clone run of bef4c46).
 
 .. figure:: plots/cw_array_layout.png
 
@@ -229,7 +229,7 @@ cells, the rest taps, clock and timing buffers) on 16323 um2 of cells in a 40327
 the flow's power report gives 9.1 mW at 250 MHz with its default switching activity. Worst
 setup slack is +0.213 ns and hold slack +0.116 ns over the slow and fast corners with a 5 %
 derate, with no routing, design-rule or antenna violation (the clean-clone run of
-3c72db2).
+bef4c46).
 
 The model
 ---------
@@ -239,7 +239,7 @@ pedestal, each sample instant's time-step error, the kT/C noise of the real hold
 ramp's nonlinearity, the comparator's trip shift and the conversion noise, each taken from a
 block run at the corner. Against whole-channel conversions at 0.175 and 0.475 V, which never
 feed it, its input-to-code gain agrees within 0.39 % at every corner (model bench, the
-clean-clone run of 3c72db2). Through the model at tt, on the model fed by CI's run of 105db03,
+clean-clone run of bef4c46). Through the model at tt, on the model fed by CI's run of 105db03,
 before the ramp buffer's change (``make linearity``, ``make sine``,
 ``make calibration``): DNL 0.037 LSB and INL 0.094 LSB at worst over the 16 cells within
 the input span, 7.3 ENOB for a 0.19 V sine at 1 and 31 MHz (8.2 to 8.4 after a per-cell
@@ -344,7 +344,7 @@ These are open, each in ``signoff/pending`` with its figure:
 - A conversion started right after BUSY falls: its ramp now starts where the first one did
   (restart row), but the second record's held samples sit 0.4 to 0.8 mV higher, so a
   0.325 V sample reads 0.3 to 1.4 counts above the first conversion's code on average at
-  ff_hot, tt and ss_cold (``make backtoback`` on 3c72db2).
+  ff_hot, tt and ss_cold (``make backtoback`` on 3c72db2, whose circuits bef4c46 keeps).
 - A held sample moves by about 1 % of an input step that comes after its window closes
   (1.5 fF of wiring from the input line to each hold node; ``make feedthrough``).
 - No bench drives the channel with a sine yet, so the dynamic error of the stored sample at a

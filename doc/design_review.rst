@@ -400,7 +400,8 @@ clean-clone CI run. The reviewer drove the channel with inputs that the benches 
        cores and runs the drawn array's configuration beside the channel's (design failures
        57). The same commit took 26.7 minutes and 123 CPU-minutes on this project's present
        machine, which is about twice as fast per run; with the changes and the two new rows,
-       16.2 minutes and 103.9 CPU-minutes (clean-clone run of 3c72db2).
+       16.2 to 18.0 minutes and 103.9 to 114.4 CPU-minutes (clean-clone runs of 3c72db2
+       and bef4c46).
      - A clean-clone ``.ci/run`` (README's table of bench minutes).
    * - D6
      - The pending list held items that are no row's unmet figure, among them a trip sweep

@@ -78,7 +78,7 @@ Results
 -------
 
 Every figure in this section is from the model bench in the clean-clone run of commit
-3c72db2 (2026-12-21), with the model fed by block runs on the schematic ramp, buffer, bias,
+bef4c46 (2026-12-21), with the model fed by block runs on the schematic ramp, buffer, bias,
 line and termination and the extracted array, and the reference gain from whole-channel
 conversions on the same netlists.
 
@@ -134,10 +134,10 @@ conversions on the same netlists.
      - 433
      -
    * - minutes of the bench's run (one thread, 12 jobs on 8 cores)
-     - 4.7
-     - 4.7
-     - 3.4
-     - 3.5
+     - 4.4
+     - 4.1
+     - 3.7
+     - 4.4
      -
 
 The first cut of the model found two faults in the circuits (Design failures, 52 and 53). The
