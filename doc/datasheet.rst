@@ -78,6 +78,19 @@ fixed two counts, which the pedestal removes. BUSY falls at the last count, and 
 may follow at once: the ramp's reset level has settled by the next release, 532 ns later at
 the earliest.
 
+TRIM sets the ramp's slope. The ramp current is a copy of the bias reference's unit current,
+which moves with temperature and supply while the 8 pF MIM does not, so a held code gives
+another slope at another temperature or supply. TRIM must therefore be found at the temperature
+and supply that the chip runs at, in the mode that it converts in, and found again when either
+moves. On a chip it is found from conversions of DC levels at IN. Two levels near the ends of
+the span (0.125 and 0.525 V, say), converted at a code at which no cell reads full scale, give
+the slope in volts a count and, with the synchroniser's two counts taken off, the ramp's start.
+The slope goes as 16 + TRIM/4, so they give the code that takes the ramp to 0.54 to 0.55 V at
+the last count, which is where the project's trim search puts it. At that code every cell must
+read below full scale at 0.525 V. A code found at 27 C and 1.8 V and then held leaves the top
+of the input span unconverted at -40 C: the ramp ends below it, and a sample there reads full
+scale in every cell.
+
 Read. With CCLK running, ADDR<3:0> selects a cell and D<9:0> shows its binary code five
 CCLK cycles (20 ns) later. 8-bit codes are zero-extended.
 
@@ -102,8 +115,8 @@ Pins
        that draws ~26 uA
    * - VCTRL
      - analog in
-     - delay-line control, 0.6 to 1.4 V; 500 ps a stage or less at its low end, 1000 ps
-       or more at its high end
+     - delay-line control, 0.6 to 1.4 V; 500 ps a stage or less at its high end (1.4 V),
+       1000 ps or more at its low end (0.6 V)
    * - WCLK
      - digital in
      - write clock, period 16 stage delays, high about 8.5 of them
@@ -124,7 +137,8 @@ Pins
      - 8-bit conversion (256 counts, four times the ramp current), taken at CONV
    * - TRIM<7:0>
      - digital in
-     - ramp current Iu (16 + TRIM/4), taken at CONV; reset value 128
+     - ramp current Iu (16 + TRIM/4), taken at CONV; reset value 128. Found at the
+       temperature and supply of use and found again when either moves (Operation, Convert)
    * - ADDR<3:0>
      - digital in
      - cell to read
@@ -156,7 +170,8 @@ The main figures, worst corner first where it matters:
 - sampling: 500 ps a stage (2 GS/s) at every corner, with VCTRL set for it; the control
   window gives 199-356 ps a stage at its fast end and 1271-2625 ps at its slow end (vcdl bench);
 - bandwidth from the 50 ohm source to the held sample: 927 MHz at ss_hot, 1.53 GHz at tt;
-- noise of a held sample: 411 uV rms at ff_hot, 287 uV rms at tt (an estimate);
+- noise of a held sample: 411 uV rms at ff_hot, 287 uV rms at tt (an estimate that takes the
+  ramp legs' white noise only, see Limits of the design);
 - cell-to-cell offset before pedestal subtraction: 2.88 to 4.62 mV sigma over the ten samples;
 - ramp INL: 1.05 to 1.85 LSB at 10 bits (model), most of it a knee below 0.12 V, under the
   input span; the model's gain within 0.39 % of the transistors';
@@ -245,7 +260,8 @@ before the ramp buffer's change (``make linearity``, ``make sine``,
 the input span, 7.3 ENOB for a 0.19 V sine at 1 and 31 MHz (8.2 to 8.4 after a per-cell
 offset and gain calibration, which leaves 0.28 mV of static error and 323 uV rms of random
 error). The noise of the held sample and of the conversion (309 uV rms at tt, an estimate)
-sets the calibrated figure.
+sets the calibrated figure. That estimate takes the ramp legs' white noise only, so the
+calibrated figure leaves out the ramp current's flicker noise.
 
 
 Departures from the 130 nm reference sampler
@@ -335,6 +351,10 @@ silent in transient, so the noise of this clocked circuit is the sum of .noise r
 operating points that matter plus the kT/C of the real hold node. For the same reason the
 sampling jitter is not simulated. The sampling instants move with the input level by at most
 4 ps between the capture bench's 0.175 and 0.475 V records at any corner.
+
+The noise estimate takes the ramp legs' current noise as white, from its density at 1 MHz. It
+leaves out the ramp current's flicker noise, which is common to the 16 cells and grows with
+the code. A conversion of a DC level sees it on top of the estimate.
 
 These are open, each in ``signoff/pending`` with its figure:
 

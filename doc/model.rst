@@ -16,11 +16,12 @@ by the comparator's trip shift s_k:
    code_k = floor(c_k) + 2
 
 n_k is the kT/C noise of the real hold node and e_k the conversion noise (comparator, ramp
-buffer and ramp legs). The two counts are the logic's comparator synchroniser. s_k is the ramp
-at the comparator's edge less the held sample at the release, so it holds the comparator's
-offset and delay at the 10-bit slope and whatever the sample does between the release and the
-edge. It is taken per cell at the two block levels and is linear in v_k between them. A cell
-reads 0 when its comparator is already high at the release and full scale when it never fires.
+buffer and the ramp legs' white noise). The two counts are the logic's comparator synchroniser.
+s_k is the ramp at the comparator's edge less the held sample at the release, so it holds the
+comparator's offset and delay at the 10-bit slope and whatever the sample does between the
+release and the edge. It is taken per cell at the two block levels and is linear in v_k between
+them. A cell reads 0 when its comparator is already high at the release and full scale when it
+never fires.
 
 Every parameter is named once, with its unit and the run that sets it, in ``PARAMETERS`` at the
 top of the file. The model runs no simulation. It is fed by the model bench.
@@ -60,7 +61,7 @@ model against whole-channel conversions that never feed it.
        comparator's edge
    * - noise
      - .noise of a hold node in track mode (the array), of the ramp buffer with a balanced
-       comparator, and of the ramp legs
+       comparator, and of the ramp legs (their white density at 1 MHz)
      - n_k and e_k (estimates, as in the noise bench)
    * - reference, at 0.175 and 0.475 V
      - the whole channel at the same clock and trim, one frame written with every hold
@@ -68,11 +69,11 @@ model against whole-channel conversions that never feed it.
        0.175 V)
      - nothing: codes from each comparator's first edge, for the gain check only
 
-The bench prints ``ramp_inl_lsb``, the largest deviation of the ramp from its best-fit line over
-the counts where it lies within 0.10-0.55 V, in LSB of 0.45 V / 1024, and ``gain_error_pct``,
-|model / reference - 1| in %, where each gain is (mean code at 0.475 V - mean code at 0.175 V)
-over the measured IN levels. It writes every parameter, the ramp and both sets of codes to
-``model.json`` in its run folder.
+The bench prints ``ramp_inl_lsb``, the largest deviation of the ramp from its best-fit line
+over the counts where it lies within 0.10-0.55 V, in LSB of 0.45 V / 1024, and
+``gain_error_pct``, ``|model / reference - 1|`` in %, where each gain is
+(mean code at 0.475 V - mean code at 0.175 V) over the measured IN levels. It writes every parameter, the ramp and
+both sets of codes to ``model.json`` in its run folder.
 
 Results
 -------
@@ -163,7 +164,9 @@ Other limits of this model:
 - the held sample's move with an input step after the close (about 1 % of the step, the
   feedthrough run) is not carried;
 - the noise terms are .noise estimates, as in the noise bench, and the sine records treat them
-  as white and independent from sample to sample.
+  as white and independent from sample to sample. They take the ramp legs' white noise only
+  and leave out the ramp current's flicker noise, which is common to the 16 cells and grows
+  with the code.
 
 Long records (outside CI)
 -------------------------

@@ -16,7 +16,10 @@ its tail source steered off the tail, so the node that senses the sample follows
 ~0.2 ns and a sample stops moving once its window closes. On CONV the logic raises BUSY, waits
 128 counts (512 ns) while the ramp line returns to its 0.1 V start and the comparators
 settle, and then releases the ramp. The comparators take their bias from their own copy of
-vbp, so their mode change stays off the ramp's bias.
+vbp, so their mode change stays off the ramp's bias. TRIM<7:0> sets the ramp's current and
+so its slope. That current follows temperature and supply while the ramp capacitor does not,
+so TRIM is found at the temperature and supply of use and found again when either moves (the
+datasheet's Operation section gives the search on a chip).
 
 The datasheet is `doc/datasheet.rst`: the design, its timing and pins, every result with its
 source, the main curves, the departures from the 130 nm reference sampler and the limits.
