@@ -72,8 +72,8 @@ model against whole-channel conversions that never feed it.
 The bench prints ``ramp_inl_lsb``, the largest deviation of the ramp from its best-fit line
 over the counts where it lies within 0.10-0.55 V, in LSB of 0.45 V / 1024, and
 ``gain_error_pct``, ``|model / reference - 1|`` in %, where each gain is
-(mean code at 0.475 V - mean code at 0.175 V) over the measured IN levels. It writes every parameter, the ramp and
-both sets of codes to ``model.json`` in its run folder.
+(mean code at 0.475 V - mean code at 0.175 V) over the measured IN levels. It writes every
+parameter, the ramp and both sets of codes to ``model.json`` in its run folder.
 
 Results
 -------
